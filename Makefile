@@ -1,0 +1,47 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl generated sim test pytest signoff pending clean
+
+all: rtl generated
+
+# LOGIC
+rtl: build/rtl/taurx_cal.vvp
+
+build/rtl/taurx_cal.vvp: rtl/taurx_cal.sv rtl/taurx_cal_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+# GENERATED BENCH INPUTS
+generated:
+	mkdir -p build/generated
+	$(PYTHON) -m taurx.light --repeats 3 build/generated/light_prbs7.inc
+	cmp build/generated/light_prbs7.inc benches/light_prbs7.inc
+
+benches/light_prbs7.inc:
+	$(PYTHON) -m taurx.light --repeats 3 $@
+
+# WHOLE CHANNEL AT TYPICAL, 10 uA
+sim: all
+	$(SIGNOFF) sim signoff/taurx.toml channel --corner tt --at ipk=10u
+	$(PYTHON) -m taurx.plot build/signoff/taurx.sim.channel/spec doc/channel_tt_10u.png
+
+# TESTS AND SIGN-OFF
+test: all pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

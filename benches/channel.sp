@@ -1,0 +1,28 @@
+taurx channel: PRBS-7 after power-up calibration
+
+* SUPPLIES
+* The photodiode and the bench drivers have supplies of their own so vdd carries the channel alone.
+vdd vdd 0 pwl(0 0 100n {vdd})
+vdd_pd vdd_pd 0 pwl(0 0 100n {vdd})
+vdd_bench vdd_bench 0 pwl(0 0 100n {vdd})
+
+.include benches/light_prbs7.inc
+.include benches/photodiode.inc
+.param enable_at = 200n
+.include benches/rig.inc
+
+.save v(out) v(en) v(cal_done) v(xdut.tia_out) v(xdut.dum_out) v(xdut.vg) i(vlight) i(vdd)
+.tran 0.1n 5.9u 0 0.1n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let light = i(vlight)
+let idd = -i(vdd)
+let tia = v(xdut.tia_out)
+let dum = v(xdut.dum_out)
+let agc_gate = v(xdut.vg)
+wrdata channel.txt v(out) v(en) v(cal_done) tia dum agc_gate light idd
+.endc
+.end

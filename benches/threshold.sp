@@ -1,0 +1,31 @@
+taurx threshold: decision level before and after calibration against the sample's own levels
+
+* SUPPLIES
+vdd vdd 0 pwl(0 0 100n {vdd})
+vdd_pd vdd_pd 0 pwl(0 0 100n {vdd})
+vdd_bench vdd_bench 0 pwl(0 0 100n {vdd})
+
+* LIGHT
+* Slow triangles before and after calibration give the decision level, and the 10 MHz square
+* wave from 5.2 us gives the regulated '1' level.
+ilight vdd_pd lsense pwl(0 0 300n 0 800n 12u 1300n 0 4100n 0 4600n 12u 5100n 0
++ 5200n 0 5201n 10u 5250n 10u 5251n 0 5300n 0 r=5200n)
+.include benches/photodiode.inc
+
+.param enable_at = 1400n
+.include benches/rig.inc
+
+.save v(out) v(cal_done) v(xdut.tia_out) v(xdut.dum_out) v(xdut.lim_p) v(xdut.lim_n) i(vlight)
+.tran 0.2n 6.5u 0 0.2n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let light = i(vlight)
+let tia = v(xdut.tia_out)
+let dum = v(xdut.dum_out)
+let limiter = v(xdut.lim_p) - v(xdut.lim_n)
+wrdata threshold.txt v(out) v(cal_done) tia dum limiter light
+.endc
+.end

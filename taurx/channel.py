@@ -1,0 +1,101 @@
+"""Figures of the channel bench, from the waveforms that benches/channel.sp writes."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from taurx.measure import (BIT, MeasureError, bit_errors, crossings, edges_between, latency, pulses,
+                           read_wrdata, width_distortion)
+
+LIGHT_START = 3.2e-6
+PATTERN = 127 * BIT
+WINDOW = (4.2e-6, 4.2e-6 + PATTERN)
+
+COLUMNS = ["time", "v(out)", "v(en)", "v(cal_done)", "tia", "dum", "vsw", "light", "idd"]
+
+
+def swings(time, tia, dum, light_pulses):
+    """Depth of every light pulse at the true TIA output below the dummy's level."""
+    result = []
+    for pulse in light_pulses:
+        inside = (time >= pulse.start) & (time <= pulse.end + 3e-9)
+        if not np.any(inside):
+            raise MeasureError(f"no sample inside the light pulse at {pulse.start:.4g}")
+        result.append(np.mean(dum[inside]) - np.min(tia[inside]))
+    return np.array(result)
+
+
+def settle_time(light_pulses, depth, target, tolerance=0.05):
+    """First light pulse to the end of the last pulse whose depth is outside tolerance of target."""
+    if not light_pulses or len(light_pulses) != len(depth):
+        raise MeasureError("no pulses to judge settling")
+    if not target > 0:
+        raise MeasureError("the regulated swing must be positive")
+    outside = np.nonzero(np.abs(depth - target) > tolerance * target)[0]
+    if len(outside) == 0:
+        return 0.0
+    return light_pulses[outside[-1]].end - light_pulses[0].start
+
+
+def figures(columns, vdd):
+    time = columns["time"]
+    if time[-1] < WINDOW[1] + 20e-9:
+        raise MeasureError(f"the record ends at {time[-1]:.4g} s, before the counted pattern does")
+    light = columns["light"]
+    peak = np.max(light)
+    if not peak > 0:
+        raise MeasureError("no light in the record")
+    light_level = light / peak
+    out_level = columns["v(out)"] / vdd
+    light_pulses = pulses(time, light_level, 0.5)
+    out_pulses = pulses(time, out_level, 0.5)
+
+    result = {}
+    en_rise = crossings(time, columns["v(en)"] / vdd, 0.5, +1)
+    done_rise = crossings(time, columns["v(cal_done)"] / vdd, 0.5, +1)
+    if not len(en_rise) or not len(done_rise):
+        raise MeasureError("en or cal_done never rises")
+    result["cal_time_us"] = (done_rise[0] - en_rise[0]) * 1e6
+    result["dark_edges"] = edges_between(time, out_level, 0.5, en_rise[0], LIGHT_START)
+
+    counted = [pulse for pulse in light_pulses if WINDOW[0] <= pulse.start < WINDOW[1]]
+    shown = [pulse for pulse in out_pulses if WINDOW[0] <= pulse.start < WINDOW[1] + 30e-9]
+    delay = latency(counted, shown)
+    errors, _ = bit_errors(time, light_level, out_level, LIGHT_START, delay, WINDOW)
+    result["errors"] = errors + result["dark_edges"]
+    result["latency_ns"] = delay * 1e9
+
+    distortion = width_distortion(light_pulses, out_pulses, delay, WINDOW) * 1e9
+    result["pwd_ns"] = [float(np.max(distortion)), float(np.min(distortion))]
+
+    vsw = float(np.median(columns["vsw"][time > WINDOW[0]]))
+    depth = swings(time, columns["tia"], columns["dum"], light_pulses)
+    result["vsw_mv"] = vsw * 1e3
+    result["swing_mv"] = float(np.mean(depth[[p.start >= WINDOW[0] for p in light_pulses]])) * 1e3
+    result["agc_settle_us"] = settle_time(light_pulses, depth, vsw) * 1e6
+
+    receiving = time >= WINDOW[0]
+    current, when = columns["idd"][receiving], time[receiving]
+    result["idd_ma"] = float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(when))
+                             / (when[-1] - when[0])) * 1e3
+    return result
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        result = figures(read_wrdata(folder / "channel.txt", COLUMNS), vdd)
+    except MeasureError as error:
+        print(f"channel: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        for each in value if isinstance(value, list) else [value]:
+            print(f"{name} = {each:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

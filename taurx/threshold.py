@@ -1,0 +1,83 @@
+"""Figures of the threshold bench: decision level before and after calibration against the sample's levels."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from taurx.measure import MeasureError, crossings, read_wrdata
+
+BEFORE = (0.3e-6, 1.3e-6)          # first light triangle, channel in reset
+AFTER = (4.1e-6, 5.1e-6)           # second triangle, calibrated
+DARK = (3.95e-6, 4.1e-6)
+SQUARE = (5.2e-6, 6.5e-6)
+SQUARE_PERIOD = 100e-9
+SQUARE_HIGH = (10e-9, 50e-9)       # inside each period, where the '1' level is flat
+
+COLUMNS = ["time", "v(out)", "v(cal_done)", "tia", "dum", "limiter", "light"]
+
+
+def decision_level(time, signal, decision, level, window):
+    """Mean of signal at the falling and rising crossings of decision through level inside window."""
+    inside = (time >= window[0]) & (time <= window[1])
+    t, s, d = time[inside], signal[inside], decision[inside]
+    going = crossings(t, d, level, +1)
+    coming = crossings(t, d, level, -1)
+    if len(going) != 1 or len(coming) != 1:
+        raise MeasureError(f"{len(going)} rising and {len(coming)} falling decisions in {window}, not one each")
+    return float(np.interp(going[0], t, s) + np.interp(coming[0], t, s)) / 2
+
+
+def one_level(time, signal, window, period, high, cycles=3):
+    """Mean of signal over the flat part of the last few high phases of a square wave."""
+    values = []
+    for k in range(1, cycles + 1):
+        start = window[1] - k * period
+        inside = (time >= start + high[0]) & (time <= start + high[1])
+        if not np.any(inside):
+            raise MeasureError("no sample inside a high phase of the square wave")
+        values.append(np.mean(signal[inside]))
+    return float(np.mean(values))
+
+
+def figures(columns, vdd):
+    time = columns["time"]
+    if time[-1] < SQUARE[1] - 1e-9:
+        raise MeasureError(f"the record ends at {time[-1]:.4g} s")
+    done = crossings(time, columns["v(cal_done)"] / vdd, 0.5, +1)
+    if len(done) != 1 or done[0] > DARK[0]:
+        raise MeasureError("calibration did not finish before the dark level is taken")
+    signal = columns["tia"] - columns["dum"]
+    dark = (time >= DARK[0]) & (time <= DARK[1])
+    v0 = float(np.mean(signal[dark]))
+    v1 = one_level(time, signal, SQUARE, SQUARE_PERIOD, SQUARE_HIGH)
+    if not v1 < v0:
+        raise MeasureError("the '1' level is not below the dark level")
+    middle = (v0 + v1) / 2
+    # lim_p - lim_n falls as light rises; out rises
+    untrimmed = decision_level(time, signal, -columns["limiter"], 0.0, BEFORE)
+    trimmed = decision_level(time, signal, columns["v(out)"] / vdd, 0.5, AFTER)
+    return {
+        "error_mv": (trimmed - middle) * 1e3,
+        "untrimmed_mv": (untrimmed - middle) * 1e3,
+        "dark_offset_mv": v0 * 1e3,
+        "swing_mv": (v0 - v1) * 1e3,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        result = figures(read_wrdata(folder / "threshold.txt", COLUMNS), vdd)
+    except MeasureError as error:
+        print(f"threshold: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
