@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl generated sim test pytest signoff pending clean
+.PHONY: all rtl generated sim test pytest signoff pending clean cal-logic
 
 all: rtl generated
 
@@ -12,6 +12,17 @@ rtl: build/rtl/taurx_cal.vvp
 build/rtl/taurx_cal.vvp: rtl/taurx_cal.sv rtl/taurx_cal_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/taurx_cal_tb.vvp: rtl/tb/taurx_cal_tb.sv rtl/taurx_cal.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+# The bench prints its own failures and unknowns; a run that prints neither has failed.
+cal-logic: build/rtl/taurx_cal_tb.vvp
+	vvp -n $< > build/rtl/cal_logic.log
+	grep -E '^(FAIL|UNKNOWN)' build/rtl/cal_logic.log || true
+	grep -E '^failures = [0-9]+$$' build/rtl/cal_logic.log
+	grep -E '^unknowns = [0-9]+$$' build/rtl/cal_logic.log
 
 # GENERATED BENCH INPUTS
 generated:

@@ -1,4 +1,5 @@
 // Power-up offset calibration of the taurx channel: AGC search, chain search, threshold code.
+`timescale 1ns / 1ps
 module taurx_cal #(
     parameter int unsigned WAIT_CYCLES = 6,
     parameter logic [7:0] THRESHOLD_CODE = 8'd80,  // Vsw over two DAC LSBs
