@@ -1,0 +1,14 @@
+#!/usr/bin/env bash
+# Stock OpenROAD flow on the calibration FSM; prints violations and the worst slack of both corners.
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+work="$root/build/flow"
+rm -rf "$work"
+mkdir -p "$work"
+cd "$work"
+
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" TAURX_ROOT="$root" \
+    WORK_HOME="$work" NUM_CORES=1 > flow.log 2>&1 || { tail -30 flow.log; exit 1; }
+
+cd "$root"
+python3 -m taurx.flow_report "$work"
