@@ -13,7 +13,7 @@ LIGHT_START = 3.2e-6
 PATTERN = 127 * BIT
 WINDOW = (4.2e-6, 4.2e-6 + PATTERN)
 
-COLUMNS = ["time", "v(out)", "v(en)", "v(cal_done)", "tia", "dum", "vsw", "light", "idd"]
+COLUMNS = ["time", "v(out)", "v(en)", "v(cal_done)", "tia", "dum", "agc_gate", "light", "idd"]
 
 
 def swings(time, tia, dum, light_pulses):
@@ -40,6 +40,7 @@ def settle_time(light_pulses, depth, target, tolerance=0.05):
 
 
 def figures(columns, vdd):
+    """Every figure that the record allows, and the reasons for those it does not."""
     time = columns["time"]
     if time[-1] < WINDOW[1] + 20e-9:
         raise MeasureError(f"the record ends at {time[-1]:.4g} s, before the counted pattern does")
@@ -51,46 +52,62 @@ def figures(columns, vdd):
     out_level = columns["v(out)"] / vdd
     light_pulses = pulses(time, light_level, 0.5)
     out_pulses = pulses(time, out_level, 0.5)
-
-    result = {}
-    en_rise = crossings(time, columns["v(en)"] / vdd, 0.5, +1)
-    done_rise = crossings(time, columns["v(cal_done)"] / vdd, 0.5, +1)
-    if not len(en_rise) or not len(done_rise):
-        raise MeasureError("en or cal_done never rises")
-    result["cal_time_us"] = (done_rise[0] - en_rise[0]) * 1e6
-    result["dark_edges"] = edges_between(time, out_level, 0.5, en_rise[0], LIGHT_START)
-
     counted = [pulse for pulse in light_pulses if WINDOW[0] <= pulse.start < WINDOW[1]]
-    shown = [pulse for pulse in out_pulses if WINDOW[0] <= pulse.start < WINDOW[1] + 30e-9]
-    delay = latency(counted, shown)
-    errors, _ = bit_errors(time, light_level, out_level, LIGHT_START, delay, WINDOW)
-    result["errors"] = errors + result["dark_edges"]
-    result["latency_ns"] = delay * 1e9
+    result, problems = {}, []
 
-    distortion = width_distortion(light_pulses, out_pulses, delay, WINDOW) * 1e9
-    result["pwd_ns"] = [float(np.max(distortion)), float(np.min(distortion))]
+    def attempt(function):
+        try:
+            function()
+        except MeasureError as error:
+            problems.append(str(error))
 
-    vsw = float(np.median(columns["vsw"][time > WINDOW[0]]))
-    depth = swings(time, columns["tia"], columns["dum"], light_pulses)
-    result["vsw_mv"] = vsw * 1e3
-    result["swing_mv"] = float(np.mean(depth[[p.start >= WINDOW[0] for p in light_pulses]])) * 1e3
-    result["agc_settle_us"] = settle_time(light_pulses, depth, vsw) * 1e6
+    def calibration():
+        en_rise = crossings(time, columns["v(en)"] / vdd, 0.5, +1)
+        done_rise = crossings(time, columns["v(cal_done)"] / vdd, 0.5, +1)
+        if not len(en_rise) or not len(done_rise):
+            raise MeasureError("en or cal_done never rises")
+        result["cal_time_us"] = (done_rise[0] - en_rise[0]) * 1e6
+        result["dark_edges"] = edges_between(time, out_level, 0.5, en_rise[0], LIGHT_START)
 
-    receiving = time >= WINDOW[0]
-    current, when = columns["idd"][receiving], time[receiving]
-    result["idd_ma"] = float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(when))
-                             / (when[-1] - when[0])) * 1e3
-    return result
+    def data():
+        delay = latency(counted, out_pulses)
+        errors, _ = bit_errors(time, light_level, out_level, LIGHT_START, delay, WINDOW)
+        if "dark_edges" not in result:
+            raise MeasureError("bit errors need the dark edges as well")
+        result["errors"] = errors + result["dark_edges"]
+        result["latency_ns"] = delay * 1e9
+        distortion = width_distortion(light_pulses, out_pulses, delay, WINDOW) * 1e9
+        result["pwd_ns"] = [float(np.max(distortion)), float(np.min(distortion))]
+
+    def regulation():
+        vsw = float(np.median(columns["vsw"][time > WINDOW[0]]))
+        depth = swings(time, columns["tia"], columns["dum"], light_pulses)
+        result["vsw_mv"] = vsw * 1e3
+        result["swing_mv"] = float(np.mean(depth[[p.start >= WINDOW[0] for p in light_pulses]])) * 1e3
+        result["agc_settle_us"] = settle_time(light_pulses, depth, vsw) * 1e6
+
+    def supply():
+        receiving = time >= WINDOW[0]
+        current, when = columns["idd"][receiving], time[receiving]
+        result["idd_ma"] = float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(when))
+                                 / (when[-1] - when[0])) * 1e3
+
+    for step in (calibration, data, regulation, supply):
+        attempt(step)
+    return result, problems
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        result = figures(read_wrdata(folder / "channel.txt", COLUMNS), vdd)
+        result, problems = figures(read_wrdata(folder / "channel.txt", COLUMNS), vdd)
     except MeasureError as error:
         print(f"channel: {error}", file=sys.stderr)
         return 1
+    # A figure that could not be taken is left unprinted, so its row reads as not measured.
+    for problem in problems:
+        print(f"channel: {problem}", file=sys.stderr)
     for name, value in result.items():
         for each in value if isinstance(value, list) else [value]:
             print(f"{name} = {each:.6g}")
