@@ -11,7 +11,8 @@ vdd_bench vdd_bench 0 pwl(0 0 100n {vdd})
 .param enable_at = 200n
 .include benches/rig.inc
 
-.save v(out) v(en) v(cal_done) v(xdut.tia_out) v(xdut.dum_out) v(xdut.vg) i(vlight) i(vdd)
+.save v(out) v(en) v(cal_done) v(xdut.cal) v(xdut.tia_out) v(xdut.dum_out) v(xdut.vg) v(xdut.xagc.tp) v(xdut.xagc.sa)
++ i(vlight) i(vdd)
 .tran 0.1n 5.9u 0 0.1n
 
 .control
@@ -23,6 +24,10 @@ let idd = -i(vdd)
 let tia = v(xdut.tia_out)
 let dum = v(xdut.dum_out)
 let agc_gate = v(xdut.vg)
-wrdata channel.txt v(out) v(en) v(cal_done) tia dum agc_gate light idd
+* The Vsw current leaves the preamp's source resistors while cal is high, so the step of this
+* drop at the release of cal is the sample's own Vsw.
+let vsw_drop = v(xdut.xagc.tp) - v(xdut.xagc.sa)
+let cal = v(xdut.cal)
+wrdata channel.txt v(out) v(en) v(cal_done) cal tia dum agc_gate vsw_drop light idd
 .endc
 .end

@@ -13,7 +13,7 @@ LIGHT_START = 3.2e-6
 PATTERN = 127 * BIT
 WINDOW = (4.2e-6, 4.2e-6 + PATTERN)
 
-COLUMNS = ["time", "v(out)", "v(en)", "v(cal_done)", "tia", "dum", "agc_gate", "light", "idd"]
+COLUMNS = ["time", "v(out)", "v(en)", "v(cal_done)", "cal", "tia", "dum", "agc_gate", "vsw_drop", "light", "idd"]
 
 
 def swings(time, tia, dum, light_pulses):
@@ -37,6 +37,16 @@ def settle_time(light_pulses, depth, target, tolerance=0.05):
     if len(outside) == 0:
         return 0.0
     return light_pulses[outside[-1]].end - light_pulses[0].start
+
+
+def own_vsw(time, cal, drop):
+    """Step of the drop across the Vsw resistors between the end of calibration and the counted window."""
+    rises, falls = crossings(time, cal, 0.5, +1), crossings(time, cal, 0.5, -1)
+    if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0] - 0.2e-6:
+        raise MeasureError("cal is not one pulse long enough to read the Vsw resistors")
+    calibrating = (time > falls[0] - 0.2e-6) & (time < falls[0] - 0.02e-6)
+    counted = (time >= WINDOW[0]) & (time < WINDOW[1])
+    return float(np.median(drop[counted]) - np.median(drop[calibrating]))
 
 
 def figures(columns, vdd):
@@ -80,7 +90,7 @@ def figures(columns, vdd):
         result["pwd_ns"] = [float(np.max(distortion)), float(np.min(distortion))]
 
     def regulation():
-        vsw = float(np.median(columns["vsw"][time > WINDOW[0]]))
+        vsw = own_vsw(time, columns["cal"] / vdd, columns["vsw_drop"])
         depth = swings(time, columns["tia"], columns["dum"], light_pulses)
         result["vsw_mv"] = vsw * 1e3
         result["swing_mv"] = float(np.mean(depth[[p.start >= WINDOW[0] for p in light_pulses]])) * 1e3

@@ -22,7 +22,8 @@ def record(widen=0.3 * NS, delay=5 * NS, glitch=None, swing=0.08):
     step = lambda at: VDD * (time >= at)
     return {
         "time": time, "v(out)": out, "v(en)": step(0.2e-6), "v(cal_done)": step(2.65e-6),
-        "tia": 0.6 - swing * light, "dum": np.full_like(time, 0.6), "vsw": np.full_like(time, 0.08),
+        "tia": 0.6 - swing * light, "dum": np.full_like(time, 0.6), "cal": step(0.45e-6) - step(2.55e-6),
+        "vsw_drop": 0.3 + 0.08 * (time > 2.55e-6),
         "light": 10e-6 * light, "idd": np.full_like(time, 5e-3), "agc_gate": np.zeros_like(time),
     }
 
@@ -59,3 +60,11 @@ def test_short_record_fails():
     short = {name: values[: len(values) // 2] for name, values in columns.items()}
     with pytest.raises(ValueError):
         figures(short, VDD)
+
+
+def test_vsw_needs_the_calibration_pulse():
+    columns = record()
+    columns["cal"] = np.zeros_like(columns["time"])
+    result, problems = figures(columns, VDD)
+    assert "agc_settle_us" not in result and any("cal" in problem for problem in problems)
+    assert result["errors"] == 0

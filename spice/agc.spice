@@ -1,0 +1,179 @@
+.subckt agc vdd vss tia dum vg cal t5 t4 t3 t2 t1 t0 pre_p pre_n ibn ixn
+
+* BIAS
+xdn ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ constant-gm input diode
+xdx ixn ixn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Vx/R input diode
+xnp pbn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA into the PMOS bias diode
+xdp pbn pbn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ PMOS bias for detectors, integrator, window
+xxp pbx ixn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA of Vx/R into the preamp bias diode
+xdq pbx pbx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ preamp tails follow Vx/R like the Vsw and trim currents
+xnl pbl ibn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 uA for the droop bias
+xdl pbl pbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ droop bias diode
+Cw_ibn ibn vss 5f $ wire estimate
+Cw_ixn ixn vss 5f $ wire estimate
+Cw_pbn pbn vss 5f $ wire estimate
+Cw_pbx pbx vss 5f $ wire estimate
+Cw_pbl pbl vss 2f $ wire estimate
+
+* CONTROL INVERTERS
+xcin calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xcip calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+xin5 t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xip5 t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+xin4 t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xip4 t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+xin3 t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xip3 t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+xin2 t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xip2 t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+xin1 t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xip1 t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+xin0 t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xip0 t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+Cw_calb calb vss 2f $ wire estimate
+Cw_t5b t5b vss 2f $ wire estimate
+Cw_t4b t4b vss 2f $ wire estimate
+Cw_t3b t3b vss 2f $ wire estimate
+Cw_t2b t2b vss 2f $ wire estimate
+Cw_t1b t1b vss 2f $ wire estimate
+Cw_t0b t0b vss 2f $ wire estimate
+
+* MINIMUM DETECTOR, TRUE
+* The OTA drives a sink on the hold capacitor, so the hold node follows tia down with loop gain
+* and its shift does not depend on how long the sink conducts.
+xdtt ht pbn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA tail
+xdta gt tia ht ht sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ n-well to source, input near 0.5 V
+xdtb kt det_t ht ht sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xdta
+xdtk kt kt vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+xdtm gt kt vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+xdts det_t gt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold sink, small gate for a fast attack
+xdtr det_t pbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 20 nA droop, 10 mV/us on 2 pF
+xcht det_t vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF hold
+Cw_ht ht vss 2f $ wire estimate
+Cw_kt kt vss 2f $ wire estimate
+Cw_gt gt vss 2f $ wire estimate
+Cw_det_t det_t vss 5f $ wire estimate and MIM bottom plate
+
+* MINIMUM DETECTOR, REPLICA
+xddt hd pbn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the true detector
+xdda gd dum hd hd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the true detector
+xddb kd det_d hd hd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the true detector
+xddk kd kd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the true detector
+xddm gd kd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the true detector
+xdds det_d gd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the true detector
+xddr det_d pbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of the true detector
+xchd det_d vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ copy of the true detector
+Cw_hd hd vss 2f $ wire estimate
+Cw_kd kd vss 2f $ wire estimate
+Cw_gd gd vss 2f $ wire estimate
+Cw_det_d det_d vss 5f $ wire estimate and MIM bottom plate
+
+* PREAMP, FIRST STAGE
+* Vsw and the trim are currents through the source resistors of the pair, so the null sits at
+* det_t - det_d = -(4 kOhm x 20 uA) + 1 kOhm x (trim on side a - trim on side b).
+xpt tp pbx vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1 nf=2 ad=3.77 as=3.77 pd=27.16 ps=27.16 $ 56 uA: 2 x 10 branch, 20 Vsw, 16 trim
+xr2a tp ta vss sky130_fd_pr__res_high_po w=1 l=1.94 $ 1 kOhm trim tap
+xr1a ta sa vss sky130_fd_pr__res_high_po w=1 l=8.1 $ 3 kOhm, 4 kOhm with xr2a for Vsw
+xr2b tp tb vss sky130_fd_pr__res_high_po w=1 l=1.94 $ matched to xr2a
+xr1b tb sb vss sky130_fd_pr__res_high_po w=1 l=8.1 $ matched to xr1a
+xpa qn det_t sa sa sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ wide for gm, n-well to source
+xpb qp det_d sb sb sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ matched to xpa
+xrla qn vss vss sky130_fd_pr__res_high_po w=0.5 l=70 $ 47 kOhm, output common mode near 0.4 V
+xrlb qp vss vss sky130_fd_pr__res_high_po w=0.5 l=70 $ matched to xrla
+Cw_tp tp vss 5f $ wire estimate
+Cw_ta ta vss 2f $ wire estimate
+Cw_tb tb vss 2f $ wire estimate
+Cw_sa sa vss 2f $ wire estimate
+Cw_sb sb vss 2f $ wire estimate
+Cw_qp qp vss 2f $ wire estimate
+Cw_qn qn vss 2f $ wire estimate
+
+* Vsw CURRENT
+* During calibration the Vsw current is taken from the tail node instead, so the branches keep their currents.
+xsw vsx ixn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA of Vx/R
+xswa sa calb vsx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xswb tp cal vsx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+Cw_vsx vsx vss 2f $ wire estimate
+
+* TRIM
+* Each bit steers its current between the two taps, so the tail load does not depend on the code.
+* LSB 0.25 uA x 2 x 1 kOhm = 0.5 mV, null in the middle of the range at code 31.5.
+xtm5 m5 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 8 uA
+xta5 ta t5 m5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+xtb5 tb t5b m5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+xtm4 m4 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.05 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 uA
+xta4 ta t4 m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+xtb4 tb t4b m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+xtm3 m3 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 uA
+xta3 ta t3 m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+xtb3 tb t3b m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+xtm2 m2 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 uA
+xta2 ta t2 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+xtb2 tb t2b m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+xtm1 m1 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.5 uA
+xta1 ta t1 m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+xtb1 tb t1b m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+xtm0 m0 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.25 uA
+xta0 ta t0 m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+xtb0 tb t0b m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+Cw_m5 m5 vss 1f $ wire estimate
+Cw_m4 m4 vss 1f $ wire estimate
+Cw_m3 m3 vss 1f $ wire estimate
+Cw_m2 m2 vss 1f $ wire estimate
+Cw_m1 m1 vss 1f $ wire estimate
+Cw_m0 m0 vss 1f $ wire estimate
+
+* PREAMP, SECOND STAGE
+xq2t q2 pbx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA tail
+xq2r1 q2 qsa vss sky130_fd_pr__res_high_po w=0.5 l=5 $ light degeneration, total gain near 20
+xq2r2 q2 qsb vss sky130_fd_pr__res_high_po w=0.5 l=5 $ matched to xq2r1
+xq2a pre_p qn qsa qsa sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ n-well to source
+xq2b pre_n qp qsb qsb sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matched to xq2a
+xrl2a pre_p vss vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kOhm, common mode near 0.55 V for SA2
+xrl2b pre_n vss vss sky130_fd_pr__res_high_po w=0.35 l=107 $ matched to xrl2a
+Cw_q2 q2 vss 2f $ wire estimate
+Cw_qsa qsa vss 2f $ wire estimate
+Cw_qsb qsb vss 2f $ wire estimate
+Cw_pre_p pre_p vss 5f $ wire estimate
+Cw_pre_n pre_n vss 5f $ wire estimate
+
+* FAST RELEASE
+* While the preamp reads a swing more than about 5 mV above Vsw, a 1:16 pair on the preamp output
+* steers its tail into a mirror that adds pull-up on the true hold node, so the detector forgets old
+* minima about as fast as the integrator lowers the gain. The bleed on fa keeps it off near the null.
+xft hf pbn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 2 uA tail
+xfa fa pre_p hf hf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:16 against xfb sets the window
+xfb vss pre_n hf hf sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 1:16 against xfa
+xfd fa fa vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
+xfbl fa ibn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.6 uA bleed
+xfm fp fa vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
+xfp fp fp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
+xfo det_t fp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x, up to 5.6 uA or 2.8 V/us on the hold node
+Cw_hf hf vss 2f $ wire estimate
+Cw_fa fa vss 2f $ wire estimate
+Cw_fp fp vss 2f $ wire estimate
+
+* INTEGRATOR
+* A degenerated pair sets the transconductance near the null. After a large error the saturated
+* preamp drives about 6 uA through the degeneration, which slews the gate at about 2 V/us.
+xit1 h1 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 6 uA
+xit2 h2 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 6 uA
+xird h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 150 kOhm degeneration, about 7 uS
+xi1 d1 pre_p h1 h1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ n-well to source
+xi2 d2 pre_n h2 h2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xi1
+xid1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low overdrive, long for mirror accuracy
+xid2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low overdrive, long for mirror accuracy
+xim1 u1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror
+xiu1 u1 u1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror
+xio1 vg u1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sources into vg while pre_p is low
+xio2 vg d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks from vg while pre_p is high
+xci1 vg vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF
+* cal pulls the gate to the rail, so the TIA pair sits at minimum gain
+xcal vg calb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kOhm, outruns the integrator
+Cw_h1 h1 vss 2f $ wire estimate
+Cw_h2 h2 vss 2f $ wire estimate
+Cw_d1 d1 vss 2f $ wire estimate
+Cw_d2 d2 vss 2f $ wire estimate
+Cw_u1 u1 vss 2f $ wire estimate
+Cw_vg vg vss 10f $ wire estimate, runs to both TIAs
+.ends
