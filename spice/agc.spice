@@ -127,23 +127,34 @@ Cw_m0 m0 vss 1f $ wire estimate
 xq2t q2 pbx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA tail
 xq2r1 q2 qsa vss sky130_fd_pr__res_high_po w=0.5 l=5 $ light degeneration, total gain near 20
 xq2r2 q2 qsb vss sky130_fd_pr__res_high_po w=0.5 l=5 $ matched to xq2r1
-xq2a pre_p qn qsa qsa sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ n-well to source
-xq2b pre_n qp qsb qsb sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matched to xq2a
-xrl2a pre_p vss vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kOhm, common mode near 0.55 V for SA2
-xrl2b pre_n vss vss sky130_fd_pr__res_high_po w=0.35 l=107 $ matched to xrl2a
+xq2a pa_p qn qsa qsa sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ n-well to source
+xq2b pa_n qp qsb qsb sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matched to xq2a
+xrl2a pa_p vss vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kOhm, common mode near 0.55 V for SA2
+xrl2b pa_n vss vss sky130_fd_pr__res_high_po w=0.35 l=107 $ matched to xrl2a
 Cw_q2 q2 vss 2f $ wire estimate
 Cw_qsa qsa vss 2f $ wire estimate
 Cw_qsb qsb vss 2f $ wire estimate
-Cw_pre_p pre_p vss 5f $ wire estimate
-Cw_pre_n pre_n vss 5f $ wire estimate
+Cw_pa_p pa_p vss 5f $ wire estimate
+Cw_pa_n pa_n vss 5f $ wire estimate
+
+* SA2 ISOLATION
+* The StrongARM's input pair kicks its gates by about 0.6 V in common mode at each strobe, which on
+* the 100 kOhm preamp output lifted SA2 out of its input range and also reached the integrator.
+* An RC of 10 kOhm and 0.5 pF holds the kick near 0.13 V at SA2 and settles in about 6 ns.
+xrk_p pa_p pre_p vss sky130_fd_pr__res_high_po w=1 l=29 $ 10 kOhm
+xrk_n pa_n pre_n vss sky130_fd_pr__res_high_po w=1 l=29 $ matched to xrk_p
+xck_p pre_p vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
+xck_n pre_n vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ matched to xck_p
+Cw_pre_p pre_p vss 5f $ wire estimate and MIM bottom plate
+Cw_pre_n pre_n vss 5f $ wire estimate and MIM bottom plate
 
 * FAST RELEASE
 * While the preamp reads a swing more than about 5 mV above Vsw, a 1:16 pair on the preamp output
 * steers its tail into a mirror that adds pull-up on the true hold node, so the detector forgets old
 * minima about as fast as the integrator lowers the gain. The bleed on fa keeps it off near the null.
 xft hf pbn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 2 uA tail
-xfa fa pre_p hf hf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:16 against xfb sets the window
-xfb vss pre_n hf hf sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 1:16 against xfa
+xfa fa pa_p hf hf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:16 against xfb sets the window
+xfb vss pa_n hf hf sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 1:16 against xfa
 xfd fa fa vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
 xfbl fa ibn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.6 uA bleed
 xfm fp fa vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
@@ -159,14 +170,14 @@ Cw_fp fp vss 2f $ wire estimate
 xit1 h1 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 6 uA
 xit2 h2 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 6 uA
 xird h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 150 kOhm degeneration, about 7 uS
-xi1 d1 pre_p h1 h1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ n-well to source
-xi2 d2 pre_n h2 h2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xi1
+xi1 d1 pa_p h1 h1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ n-well to source
+xi2 d2 pa_n h2 h2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xi1
 xid1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low overdrive, long for mirror accuracy
 xid2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low overdrive, long for mirror accuracy
 xim1 u1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror
 xiu1 u1 u1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror
-xio1 vg u1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sources into vg while pre_p is low
-xio2 vg d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks from vg while pre_p is high
+xio1 vg u1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sources into vg while pa_p is low
+xio2 vg d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks from vg while pa_p is high
 xci1 vg vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF
 * cal pulls the gate to the rail, so the TIA pair sits at minimum gain
 xcal vg calb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kOhm, outruns the integrator
