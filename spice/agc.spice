@@ -68,6 +68,17 @@ Cw_kd kd vss 2f $ wire estimate
 Cw_gd gd vss 2f $ wire estimate
 Cw_det_d det_d vss 5f $ wire estimate and MIM bottom plate
 
+* HOLD PRESET
+* A minimum detector only pulls its hold node down, and from a dead supply both hold nodes start
+* at 0 V and would take tens of microseconds to bleed up. During cal 5 uA pulls each one up, so
+* both detectors track their inputs by the time of the offset search.
+xpct hpt pbn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA
+xpst det_t calb hpt vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, on during cal
+xpcd hpd pbn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xpct
+xpsd det_d calb hpd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xpst
+Cw_hpt hpt vss 1f $ wire estimate
+Cw_hpd hpd vss 1f $ wire estimate
+
 * PREAMP, FIRST STAGE
 * Vsw and the trim are currents through the source resistors of the pair, so the null sits at
 * det_t - det_d = -(4 kOhm x 20 uA) + 1 kOhm x (trim on side a - trim on side b).
