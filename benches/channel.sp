@@ -13,6 +13,9 @@ vdd_bench vdd_bench 0 pwl(0 0 100n {vdd})
 
 .save v(out) v(en) v(cal_done) v(xdut.cal) v(xdut.tia_out) v(xdut.dum_out) v(xdut.vg) v(xdut.xagc.tp) v(xdut.xagc.sa)
 + i(vlight) i(vdd)
+* Gear integration, because the trapezoidal rule collapsed the step to 1e-22 s at the first light
+* edge at the ss corners.
+.option method=gear
 .tran 0.1n 5.9u 0 0.1n
 
 .control

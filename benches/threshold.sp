@@ -9,13 +9,16 @@ vdd_bench vdd_bench 0 pwl(0 0 100n {vdd})
 * Slow triangles before and after calibration give the decision level, and the 10 MHz square
 * wave from 5.2 us gives the regulated '1' level.
 ilight vdd_pd lsense pwl(0 0 300n 0 800n 12u 1300n 0 4100n 0 4600n 12u 5100n 0
-+ 5200n 0 5201n 10u 5250n 10u 5251n 0 5300n 0 r=5200n)
++ 5200n 0 5201n 10u 5250n 10u 5251n 0 5300n 0) r=5200n
 .include benches/photodiode.inc
 
 .param enable_at = 1400n
 .include benches/rig.inc
 
 .save v(out) v(cal_done) v(xdut.tia_out) v(xdut.dum_out) v(xdut.lim_p) v(xdut.lim_n) i(vlight)
+* Gear integration, because the trapezoidal rule collapsed the step to 1e-22 s at the first light
+* edge at the ss corners.
+.option method=gear
 .tran 0.2n 6.5u 0 0.2n
 
 .control

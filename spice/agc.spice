@@ -151,11 +151,16 @@ Cw_pa_n pa_n vss 5f $ wire estimate
 * SA2 ISOLATION
 * The StrongARM's input pair kicks its gates by about 0.6 V in common mode at each strobe, which on
 * the 100 kOhm preamp output lifted SA2 out of its input range and also reached the integrator.
-* An RC of 10 kOhm and 0.5 pF holds the kick near 0.13 V at SA2 and settles in about 6 ns.
-xrk_p pa_p pre_p vss sky130_fd_pr__res_high_po w=1 l=29 $ 10 kOhm
-xrk_n pa_n pre_n vss sky130_fd_pr__res_high_po w=1 l=29 $ matched to xrk_p
+* An RC of 10 kOhm and 0.5 pF holds the kick near 0.13 V at SA2 and settles in about 6 ns. The
+* switch opens outside cal, so the capacitor does not load the preamp inside the AGC loop.
+xrk_p pa_p kp vss sky130_fd_pr__res_high_po w=1 l=29 $ 10 kOhm
+xrk_n pa_n kn vss sky130_fd_pr__res_high_po w=1 l=29 $ matched to xrk_p
+xks_p kp cal pre_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, on during cal
+xks_n kn cal pre_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xks_p
 xck_p pre_p vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
 xck_n pre_n vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ matched to xck_p
+Cw_kp kp vss 1f $ wire estimate
+Cw_kn kn vss 1f $ wire estimate
 Cw_pre_p pre_p vss 5f $ wire estimate and MIM bottom plate
 Cw_pre_n pre_n vss 5f $ wire estimate and MIM bottom plate
 

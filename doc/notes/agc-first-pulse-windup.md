@@ -18,4 +18,4 @@ limited by that slew and by the integrator output swing; there is no separate cl
 In a scratch run with calibration released at 0.3 us and PRBS-7 at 500 uA from 1.0 us (tt,
 schematic), the gate reached its settled range (1.25 to 1.27 V) about 0.9 us after the first pulse,
 with no overshoot beyond it. The gate took 0.66 us after the release of cal to fall to 0.3 V, which
-is slower than the 0.5 us of the plan.
+is slower than the 0.5 us that the architecture budgets.

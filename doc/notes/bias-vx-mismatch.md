@@ -12,7 +12,7 @@ The devices that set vx were small (L = 1 um):
 
 ## Fix
 
-The core, the PTAT copy, the Vgs bias copy and every ix and ib mirror were made four times larger in area at the same W/L (L = 2 um), and Rs, R1 and the PTAT copy were retuned. The spread is now 11.3 mV rms (2.3%) for vx and 0.43 uA rms for ix. The larger devices also moved the start-up margin (see bias-startup-kick.md).
+The core, the PTAT copy, the Vgs bias copy and every ix and ib mirror were made four times larger in area at the same W/L (L = 2 um), and Rs, R1 and the PTAT copy were retuned. The spread is now 11.3 mV rms (2.3%) for vx and 0.43 uA rms for ix. The larger devices also moved the start-up margin (see the note "Bias: start-up device left on after the core had started").
 
 ## Run
 

@@ -10,7 +10,7 @@ Every on switch connects its bit's unit drains to the limiter input. With 383 un
 
 ## Fix
 
-A cascode (nfet_01v8, W 10 um, L 0.15 um) on each side of the DAC now sits between the switches and inj_p or inj_n. Only the cascode drain is seen by the limiter input, and both inputs see the same load. f3db_mhz returned to 281 at tt. The first cascode bias (a long diode) left the cascode close to triode at ss_hot, and its later fix is in limiter-ss-hot-bandwidth.md.
+A cascode (nfet_01v8, W 10 um, L 0.15 um) on each side of the DAC now sits between the switches and inj_p or inj_n. Only the cascode drain is seen by the limiter input, and both inputs see the same load. f3db_mhz returned to 281 at tt. The first cascode bias (a long diode) left the cascode close to triode at ss_hot, and its later fix is in the note "Limiter bandwidth at ss_hot".
 
 ## Runs
 

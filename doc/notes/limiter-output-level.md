@@ -6,7 +6,7 @@ The limiter output common mode (out_p, out_n) is 0.48 V at tt but 0.57 V at ss_h
 
 ## Cause
 
-Each stage level is the stage current times its bleed resistor. With the diodes reduced to clamps (limiter-diode-load-gain.md), nothing else pins the level, so it follows res_high_po (+14% high, -15% low, +0.5e-3 per K) at a fixed bench current of 20 uA. In the chip ibp is a constant-gm current, which moves further (0.5 to 0.65 of tt at ss_cold by R6), so the level there will differ again.
+Each stage level is the stage current times its bleed resistor. With the diodes reduced to clamps (the note "Limiter gain with half-current diode loads"), nothing else pins the level, so it follows res_high_po (+14% high, -15% low, +0.5e-3 per K) at a fixed bench current of 20 uA. In the chip ibp is a constant-gm current, which moves further (0.5 to 0.65 of tt at ss_cold, finding R6 of the design review), so the level there will differ again.
 
 ## Status
 

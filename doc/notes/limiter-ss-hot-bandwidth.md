@@ -13,7 +13,7 @@ Two things were slow at 125 C with high resistors.
 
 ## Fix
 
-- The stage 1 tail was raised from 15 to 17.5 times the bias diode (about 320 uA at tt) and the pair redrawn at W 72 um, L 0.35 um, which is faster and also gives the tail more headroom (see limiter-tail-headroom.md).
+- The stage 1 tail was raised from 15 to 17.5 times the bias diode (about 320 uA at tt) and the pair redrawn at W 72 um, L 0.35 um, which is faster and also gives the tail more headroom (see the note "Limiter stage 1 tail headroom at 1.57 V").
 - vcas is now a diode at the cascode current density plus 10 uA from ixp in a res_high_po resistor, so the cascode source sits at 0.21 to 0.29 V over the corners.
 
 ss_hot then gave 255 MHz and 40.5 dB. The margin at ss_hot stays small on both figures.

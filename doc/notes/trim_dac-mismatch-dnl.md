@@ -10,7 +10,7 @@ The worst step is the major carry (127 to 128), where the error is the sum of th
 
 ## Fix and status
 
-The units were enlarged to W 1.4 um, L 16.8 um (same W/L, twice the area). With the final reference (trim_dac-reference-settling.md), ten samples at tt gave a worst DNL of 0.05 to 0.34 LSB (mean 0.17 LSB), and one sample of ten exceeds 0.25 LSB. Ten samples are too few to show the factor of 1.4 that the area should give. Meeting 0.25 LSB at three sigma would take about four times the present area or thermometer-coded upper bits, which we have not done, so this item stays open.
+The units were enlarged to W 1.4 um, L 16.8 um (same W/L, twice the area). With the final reference (the note "Trim DAC reference settling"), ten samples at tt gave a worst DNL of 0.05 to 0.34 LSB (mean 0.17 LSB), and one sample of ten exceeds 0.25 LSB. Ten samples are too few to show the factor of 1.4 that the area should give. Meeting 0.25 LSB at three sigma would take about four times the present area or thermometer-coded upper bits, which we have not done, so this item stays open.
 
 ## Runs
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-After the units were enlarged for matching (trim_dac-mismatch-dnl.md), the DAC output took 2.4 us after ixp started to settle within 0.5 LSB at code 0 (a step of about 64 LSB between the legs) at tt. The chain search starts about 1.4 us after en.
+After the units were enlarged for matching (the note "Trim DAC DNL under mismatch"), the DAC output took 2.4 us after ixp started to settle within 0.5 LSB at code 0 (a step of about 64 LSB between the legs) at tt. The chain search starts about 1.4 us after en.
 
 ## Cause
 
