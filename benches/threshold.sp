@@ -8,8 +8,8 @@ vdd_bench vdd_bench 0 pwl(0 0 100n {vdd})
 * LIGHT
 * Slow triangles before and after calibration give the decision level, and the 10 MHz square
 * wave from 5.2 us gives the regulated '1' level.
-ilight vdd_pd lsense pwl(0 0 300n 0 800n 12u 1300n 0 4100n 0 4600n 12u 5100n 0
-+ 5200n 0 5201n 10u 5250n 10u 5251n 0 5300n 0) r=5200n
+ilight vdd_pd lsense pwl(0 0 300n 0 800n 12u 1300n 0 4100n 0 4600n 12u 5100n 0)
+isquare vdd_pd lsense pulse(0 10u 5200n 1n 1n 49n 100n)
 .include benches/photodiode.inc
 
 .param enable_at = 1400n

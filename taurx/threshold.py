@@ -19,14 +19,19 @@ COLUMNS = ["time", "v(out)", "v(cal_done)", "tia", "dum", "limiter", "light"]
 
 
 def decision_level(time, signal, decision, level, window):
-    """Mean of signal at the falling and rising crossings of decision through level inside window."""
-    inside = (time >= window[0]) & (time <= window[1])
-    t, s, d = time[inside], signal[inside], decision[inside]
-    going = crossings(t, d, level, +1)
-    coming = crossings(t, d, level, -1)
-    if len(going) != 1 or len(coming) != 1:
-        raise MeasureError(f"{len(going)} rising and {len(coming)} falling decisions in {window}, not one each")
-    return float(np.interp(going[0], t, s) + np.interp(coming[0], t, s)) / 2
+    """Mean of signal at the last rising and the last falling crossing of decision through level.
+
+    The rising crossing is looked for before the middle of window (the light's peak) and the falling
+    one after it, so that a glitch while the channel settles at the start of the window is passed over.
+    """
+    middle = (window[0] + window[1]) / 2
+    first = (time >= window[0]) & (time <= middle)
+    second = (time >= middle) & (time <= window[1])
+    going = crossings(time[first], decision[first], level, +1)
+    coming = crossings(time[second], decision[second], level, -1)
+    if not len(going) or not len(coming):
+        raise MeasureError(f"{len(going)} rising and {len(coming)} falling decisions in {window}")
+    return float(np.interp(going[-1], time, signal) + np.interp(coming[-1], time, signal)) / 2
 
 
 def one_level(time, signal, window, period, high, cycles=3):
