@@ -47,6 +47,7 @@ def one_level(time, signal, window, period, high, cycles=3):
 
 
 def figures(columns, vdd):
+    """Every figure that the record allows, and the reasons for those it does not."""
     time = columns["time"]
     if time[-1] < SQUARE[1] - 1e-9:
         raise MeasureError(f"the record ends at {time[-1]:.4g} s")
@@ -60,25 +61,29 @@ def figures(columns, vdd):
     if not v1 < v0:
         raise MeasureError("the '1' level is not below the dark level")
     middle = (v0 + v1) / 2
+    result = {"dark_offset_mv": v0 * 1e3, "swing_mv": (v0 - v1) * 1e3}
+    problems = []
     # lim_p - lim_n falls as light rises; out rises
-    untrimmed = decision_level(time, signal, -columns["limiter"], 0.0, BEFORE)
-    trimmed = decision_level(time, signal, columns["v(out)"] / vdd, 0.5, AFTER)
-    return {
-        "error_mv": (trimmed - middle) * 1e3,
-        "untrimmed_mv": (untrimmed - middle) * 1e3,
-        "dark_offset_mv": v0 * 1e3,
-        "swing_mv": (v0 - v1) * 1e3,
-    }
+    for name, decision, level, window in (("error_mv", columns["v(out)"] / vdd, 0.5, AFTER),
+                                          ("untrimmed_mv", -columns["limiter"], 0.0, BEFORE)):
+        try:
+            result[name] = (decision_level(time, signal, decision, level, window) - middle) * 1e3
+        except MeasureError as error:
+            problems.append(f"{name}: {error}")
+    return result, problems
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        result = figures(read_wrdata(folder / "threshold.txt", COLUMNS), vdd)
+        result, problems = figures(read_wrdata(folder / "threshold.txt", COLUMNS), vdd)
     except MeasureError as error:
         print(f"threshold: {error}", file=sys.stderr)
         return 1
+    # A figure that could not be taken is left unprinted, so its row reads as not measured.
+    for problem in problems:
+        print(f"threshold: {problem}", file=sys.stderr)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -30,7 +30,8 @@ def threshold_record(before_mv=-30.0, after_mv=-41.0, delay=5 * NS):
 
 
 def test_threshold_known_answer():
-    result = figures(threshold_record(), VDD)
+    result, problems = figures(threshold_record(), VDD)
+    assert problems == []
     assert result["swing_mv"] == pytest.approx(80.0, abs=0.01)
     assert result["error_mv"] == pytest.approx(-1.0, abs=0.05)
     assert result["untrimmed_mv"] == pytest.approx(10.0, abs=0.05)
@@ -38,7 +39,13 @@ def test_threshold_known_answer():
 
 
 def test_threshold_sign_follows_the_crossing():
-    assert figures(threshold_record(after_mv=-39.0), VDD)["error_mv"] == pytest.approx(1.0, abs=0.05)
+    assert figures(threshold_record(after_mv=-39.0), VDD)[0]["error_mv"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_threshold_above_the_dark_level_leaves_untrimmed_unmeasured():
+    result, problems = figures(threshold_record(before_mv=5.0), VDD)
+    assert "untrimmed_mv" not in result and problems
+    assert result["error_mv"] == pytest.approx(-1.0, abs=0.05)
 
 
 def test_decision_level_passes_over_a_settling_glitch():

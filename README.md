@@ -19,7 +19,30 @@ The circuits are hand-written SPICE on the kit's 1.8 V devices, res_high_po and 
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic simulations in ngspice (no layout is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). They were taken with `signoff sim` on the benches named, outside CI. The CI run gives the same decks, and its table lands in build/signoff/taurx/spec/table.md.
+
+| row | limit | figure, worst over the corners | bench | status |
+|---|---|---|---|---|
+| PRBS-7 bit errors at 10 and 500 uA, after calibration | 0 | 0 at every corner | channel | met |
+| pulse-width distortion at 10 uA | within 1.5 ns | +0.60 to +1.59 ns (1.59 at ss_hot) | channel | missed at ss_hot; extracted core not built |
+| pulse-width distortion at 500 uA | within 1.5 ns | +0.57 to +1.47 ns | channel | met |
+| AGC settled within 5% of its own Vsw | 1 us | not settled: the swing holds 12 to 20% high | channel | missed |
+| calibration time after en | 3 us | 2.45 us | channel | met |
+| supply current, tt | 8 mA | 5.02 mA at 10 uA | channel | met |
+| out edges between en and the first light | 0 | 0 | channel | met |
+| threshold error after calibration, ss_cold | within 1 mV | 7.8 to 15.8 mV in 8 samples | threshold | missed |
+| input noise, 1 kHz to 200 MHz | 0.15 uA rms | 0.036 uA rms (stretch 0.08 met) | noise | met |
+| PWD added by 100 mV, 1 MHz ripple | 1 ns | 1.39 ns at ss_hot, 0.70 to 1.00 elsewhere | ripple | missed at ss_hot |
+| TIA overshoot, loop closed | 15% | 25.7% at ss_cold, 100 uA | loops | missed |
+| AGC control overshoot after +-20% steps | 20% | 36.6% at ss_hot, 500 uA | loops | missed |
+| bias settled after the supply ramp | 0.5 us | 0.17 us | startup | met |
+| calibration FSM bench and reset test | 0 failures, 0 unknowns | 0, 0 | cal_logic (Icarus) | met |
+| FSM through the stock flow | 0 violations, slack 0 ns or more | 0, +0.13 ns (hold) | cal_flow | met |
+| threshold yield and model agreement | 98%, 0.4 ns | model not built yet | | pending |
+
+Block figures, also schematic: limiter gain 40.5 to 55.4 dB and bandwidth 255 to 342 MHz, raw offset 2.6 mV rms (20 samples, ss_cold); trim DAC LSB 0.50 mV and DNL 0.08 LSB or less; StrongARM offset 2.1 mV rms and decision 1.06 ns or less; converter offset 3.8 mV rms and skew within 0.15 ns; Vx 0.493 to 0.511 V; half swing at 0.46 to 0.49 of the peak current at 10 uA; follower current 402 uA or more at 500 uA. What is still open, with its figure and reason, is listed in signoff/pending.
+
+![Whole channel at tt, 10 uA](doc/channel_tt_10u.png)
 
 ## Ports
 

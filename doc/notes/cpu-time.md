@@ -1,0 +1,23 @@
+# CPU time of the benches
+
+Each ngspice run is single-threaded. The figures below are the CPU time of one run at tt unless stated, read from the process table or the run's own timing while six to eight runs shared the eight cores of this machine, so they are rounded.
+
+| bench | runs in a sign-off | CPU per run | note |
+|---|---|---|---|
+| channel | 8 (2 levels at 4 corners) | about 7 min at tt with the trapezoidal rule, 11 min at ff_cold with Gear | 5.9 us of simulated time |
+| ripple | 4 | about 12 min | 7.45 us |
+| threshold | 20 samples at ss_cold | about 6 min | 6.5 us |
+| loops | 12 | 2.3 to 2.5 min | |
+| tia_dc | 4 | 80 s | |
+| strongarm | 4, and 20 samples at ss_cold | 16 s | |
+| limiter | 4, 2 at ss_cold for the headroom, 20 samples at ss_cold | 6 to 9 s | |
+| trim_dac | 4 | 7 to 11 s | |
+| d2c | 4, and 20 samples at ss_cold | 5 to 6 s | |
+| startup | 16 | 2 to 4 s | |
+| noise, headroom_tia, bias_levels | 4, 2, 4 | 1 to 3 s | |
+| cal_logic | 1 | under 1 s | Icarus |
+| cal_flow | 1 | about 2.5 min | stock OpenROAD flow |
+
+The whole sign-off comes to about 290 CPU minutes, so about 40 minutes on 8 cores and about 2.5 hours on 2, which is above the 120 minutes that CI allows on a 2-core machine. The threshold bench dominates. Before the trim DAC's units became fingers of shared devices, one channel run took 11.7 CPU minutes at tt with the trapezoidal rule, against about 7 now.
+
+The wall time of a whole CI run is not measured yet.
