@@ -1,13 +1,11 @@
 """Figures of the channel bench, from the waveforms that benches/channel.sp writes."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from taurx.measure import (BIT, MeasureError, bit_errors, crossings, edges_between, latency, pulses,
-                           read_wrdata, width_distortion)
+from taurx.measure import (BIT, MeasureError, bit_errors, crossings, edges_between, latency, post, pulses,
+                           width_distortion)
 
 LIGHT_START = 3.2e-6
 PATTERN = 127 * BIT
@@ -108,20 +106,7 @@ def figures(columns, vdd):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        result, problems = figures(read_wrdata(folder / "channel.txt", COLUMNS), vdd)
-    except MeasureError as error:
-        print(f"channel: {error}", file=sys.stderr)
-        return 1
-    # A figure that could not be taken is left unprinted, so its row reads as not measured.
-    for problem in problems:
-        print(f"channel: {problem}", file=sys.stderr)
-    for name, value in result.items():
-        for each in value if isinstance(value, list) else [value]:
-            print(f"{name} = {each:.6g}")
-    return 0
+    return post("channel", "channel.txt", COLUMNS, figures)
 
 
 if __name__ == "__main__":

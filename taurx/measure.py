@@ -1,6 +1,9 @@
 """Edges, pulse widths, bit errors and settling of the channel's waveforms."""
 
+import os
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -142,3 +145,26 @@ def edges_between(time, value, level, start, stop):
     """Edges of either sense inside (start, stop)."""
     every = np.concatenate([crossings(time, value, level, +1), crossings(time, value, level, -1)])
     return int(np.count_nonzero((every > start) & (every < stop)))
+
+
+# BENCH POSTS
+
+def post(bench, record, columns, figures):
+    """Reads a bench's record from $SIGNOFF_DIR and prints every figure as 'name = value'.
+
+    figures(columns, vdd) returns the figures and the reasons for those it could not take. A figure
+    that could not be taken is left unprinted, so its row reads as not measured.
+    """
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        result, problems = figures(read_wrdata(folder / record, columns), vdd)
+    except (KeyError, ValueError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for problem in problems:
+        print(f"{bench}: {problem}", file=sys.stderr)
+    for name, value in result.items():
+        for each in value if isinstance(value, list) else [value]:
+            print(f"{name} = {each:.6g}")
+    return 0

@@ -1,12 +1,10 @@
 """Figure of the ripple bench: the largest change of a pulse width when supply ripple is added."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from taurx.measure import BIT, MeasureError, latency, pulses, read_wrdata, width_distortion
+from taurx.measure import BIT, MeasureError, latency, post, pulses, width_distortion
 
 PATTERN = 127 * BIT
 QUIET = (4.2e-6, 4.2e-6 + PATTERN)
@@ -33,16 +31,12 @@ def added_distortion(columns, vdd):
     return float(np.max(np.abs(rippled - quiet)))
 
 
+def figures(columns, vdd):
+    return {"pwd_added_ns": added_distortion(columns, vdd) * 1e9}, []
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        value = added_distortion(read_wrdata(folder / "ripple.txt", COLUMNS), vdd)
-    except MeasureError as error:
-        print(f"ripple: {error}", file=sys.stderr)
-        return 1
-    print(f"pwd_added_ns = {value * 1e9:.6g}")
-    return 0
+    return post("ripple", "ripple.txt", COLUMNS, figures)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,10 @@
 """Figures of the threshold bench: decision level before and after calibration against the sample's levels."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from taurx.measure import MeasureError, crossings, read_wrdata
+from taurx.measure import MeasureError, crossings, post
 
 BEFORE = (0.3e-6, 1.3e-6)          # first light triangle, channel in reset
 AFTER = (4.1e-6, 5.1e-6)           # second triangle, calibrated
@@ -74,19 +72,7 @@ def figures(columns, vdd):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        result, problems = figures(read_wrdata(folder / "threshold.txt", COLUMNS), vdd)
-    except MeasureError as error:
-        print(f"threshold: {error}", file=sys.stderr)
-        return 1
-    # A figure that could not be taken is left unprinted, so its row reads as not measured.
-    for problem in problems:
-        print(f"threshold: {problem}", file=sys.stderr)
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post("threshold", "threshold.txt", COLUMNS, figures)
 
 
 if __name__ == "__main__":
