@@ -29,7 +29,7 @@ list with its measured figure. Every figure here is from schematic runs of the n
      - blocks threshold_error
      - 6-bit AGC search at dark with Vsw off through SA2, error_mv taken against the sample's
        own dark and '1' levels
-     - threshold bench, 20 samples at ss_cold, prints dark_offset_mv beside error_mv. Open: the AGC search runs, but error_mv is 7.8 to 15.8 mV over the first 8 samples, with dark offsets within 2.4 mV
+     - threshold bench, 20 samples at ss_cold, prints dark_offset_mv beside error_mv. Open: the AGC search runs, but error_mv is 7.5 to 18.6 mV over the 20 samples
    * - R3
      - A passive minimum detector shifts with duty cycle by n Vt ln 2 against its always-on
        replica, so the swing settles 10 to 15% high

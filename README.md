@@ -19,7 +19,7 @@ The circuits are hand-written SPICE on the kit's 1.8 V devices, res_high_po and 
 
 ## Results
 
-All figures are from schematic simulations in ngspice (no layout is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). They were taken with `signoff sim` on the benches named, outside CI. The CI run gives the same decks, and its table lands in build/signoff/taurx/spec/table.md.
+All figures are from schematic simulations in ngspice (no layout is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). They were taken with `signoff sim` on the benches named, and the threshold figure from the 20 samples of the first CI run, which repeated every other figure here. Each CI run writes its table to build/signoff/taurx/spec/table.md.
 
 | row | limit | figure, worst over the corners | bench | status |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ All figures are from schematic simulations in ngspice (no layout is drawn yet), 
 | calibration time after en | 3 us | 2.45 us | channel | met |
 | supply current, tt | 8 mA | 5.02 mA at 10 uA | channel | met |
 | out edges between en and the first light | 0 | 0 | channel | met |
-| threshold error after calibration, ss_cold | within 1 mV | 7.8 to 15.8 mV in 8 samples | threshold | missed |
+| threshold error after calibration, ss_cold | within 1 mV | 7.5 to 18.6 mV over 20 samples | threshold | missed |
 | input noise, 1 kHz to 200 MHz | 0.15 uA rms | 0.036 uA rms (stretch 0.08 met) | noise | met |
 | PWD added by 100 mV, 1 MHz ripple | 1 ns | 1.39 ns at ss_hot, 0.70 to 1.00 elsewhere | ripple | missed at ss_hot |
 | TIA overshoot, loop closed | 15% | 25.7% at ss_cold, 100 uA | loops | missed |

@@ -1,6 +1,6 @@
 # CPU time of the benches
 
-Each ngspice run is single-threaded. The figures below are the CPU time of one run at tt unless stated, read from the process table or the run's own timing while six to eight runs shared the eight cores of this machine, so they are rounded.
+Each ngspice run is single-threaded. The figures below are the CPU time of one run at tt unless stated, read from the process table while six to nine runs shared the eight cores of this machine. They are rounded, and the longer ones are likely high because the cores were oversubscribed at times.
 
 | bench | runs in a sign-off | CPU per run | note |
 |---|---|---|---|
@@ -18,6 +18,6 @@ Each ngspice run is single-threaded. The figures below are the CPU time of one r
 | cal_logic | 1 | under 1 s | Icarus |
 | cal_flow | 1 | about 2.5 min | stock OpenROAD flow |
 
-The whole sign-off comes to about 290 CPU minutes, so about 40 minutes on 8 cores and about 2.5 hours on 2, which is above the 120 minutes that CI allows on a 2-core machine. The threshold bench dominates. Before the trim DAC's units became fingers of shared devices, one channel run took 11.7 CPU minutes at tt with the trapezoidal rule, against about 7 now.
+Before the trim DAC's units became fingers of shared devices, one channel run took 11.7 CPU minutes at tt with the trapezoidal rule, against about 7 now. The threshold bench, with its 20 samples, is the largest share of a sign-off.
 
-The wall time of a whole CI run is not measured yet.
+The first whole CI run (`.ci/run` on a clean clone, this machine, 8 cores) took 979 s of wall time, of which the spec check took 970 s. A machine with 2 cores has not been measured. Scaled by the cores it would need a little over an hour, inside the 120 minutes that CI allows.
