@@ -32,8 +32,11 @@ cbuf outbuf 0 5f
 vtri tri 0 pwl(0 {-vr} 20n {-vr} {20n+tramp} {vr} {20n+2*tramp} {-vr})
 vsq sq 0 pulse({vsw} {-vsw} 20n {tedge} {tedge} {tbit-tedge} {2*tbit})
 bvd vd 0 v = {mode} < 0.5 ? v(tri) : v(sq)
-binp inp 0 v = {vcm} + 0.5*v(vd)
-binn inn 0 v = {vcm} - 0.5*v(vd)
+binp inp_s 0 v = {vcm} + 0.5*v(vd)
+binn inn_s 0 v = {vcm} - 0.5*v(vd)
+* The limiter's last stage drives the converter through about 5 kOhm, its bleed resistor.
+rsp inp_s inp 5k
+rsn inn_s inn 5k
 
 .save v(vd) v(out) v(en) i(vdd)
 

@@ -21,8 +21,11 @@ cq qbuf 0 5f
 * found offset, changing only while clk is low, for one rising and one falling decision. The
 * first strobe after the operating point is not used, because the latch may start in either state.
 bvd vd 0 v = {mode} < 0.5 ? ({vcenter} - {vwidth} + 2*{vwidth}*time/{tramp}) : ((time > {2.25*tper} && time < {3.25*tper}) ? {vos}+{od} : {vos}-{od})
-binp inp 0 v = {vcm} + 0.5*v(vd)
-binn inn 0 v = {vcm} - 0.5*v(vd)
+binp inp_s 0 v = {vcm} + 0.5*v(vd)
+binn inn_s 0 v = {vcm} - 0.5*v(vd)
+* The limiter's last stage drives SA1 through about 5 kOhm, its bleed resistor.
+rsp inp_s inp 5k
+rsn inn_s inn 5k
 
 .save v(clk) v(q)
 

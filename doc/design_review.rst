@@ -22,7 +22,7 @@ list with its measured figure. Every figure here is from schematic runs of the n
      - blocks agc_settle
      - Detector with fast release while the preamp error is outside a window, clamped gate
        travel, settling judged against the sample's own Vsw
-     - channel at 500u, every corner (agc_settle_us); loops (agc_overshoot_pct). Open: the loop does not wind up, but the swing settles 12 to 20% high, so agc_settle misses at every corner
+     - channel at 500u, every corner (agc_settle_us); loops (agc_overshoot_pct). Open: the loop does not wind up, but the swing settles 12 to 20% high, so agc_settle misses at every corner. There is no separate clamp on the gate; its travel is limited by the integrator's slew only
    * - R2
      - TIA pair and detector offsets put the threshold beside the real midpoint by about
        1.5 mV rms, hidden by a threshold error taken against the dummy
@@ -46,19 +46,19 @@ list with its measured figure. Every figure here is from schematic runs of the n
        current and every '1' widens by 1 to 1.4 ns
      - blocks pwd_10u
      - Linear low-range branch, wide device sequenced off below about 50 uA
-     - tia_dc prints half_share (project row half_swing_share). Fixed: 0.46 to 0.49 at every corner
+     - tia_dc prints half_share (project row half_swing_share). Fixed: 0.45 to 0.50 at every corner
    * - R6
      - Constant-gm follower sinks fall to half at ss_cold and the follower cuts off in a 500 uA
        '1'
      - blocks function at ss_cold
      - Follower sinks from Vx over res_high_po, 0.3 mA kept at the 500 uA peak at ss_cold
-     - tia_dc prints follower_ua at 500 uA (project row follower_current). Fixed: 402 uA or more at every corner
+     - tia_dc prints follower_ua at 500 uA (project row follower_current). Open: 390 uA at ss_cold, but 296 uA at ss_hot, just under the 300 uA that the project row asks at every corner
    * - R7
      - Real ss_cold levels leave the TIA load and AGC devices little headroom at the ripple
        trough
      - costs most of a margin
      - Levels redone from the kit, checked by .op at 1.62 and 1.57 V
-     - headroom_tia at ss_cold, 1.62 and 1.57 V (project row tia_headroom). Fixed: 41 mV of margin at ss_cold and 1.57 V
+     - headroom_tia at ss_cold, 1.62 and 1.57 V (project row tia_headroom). Fixed: 63 mV of margin at ss_cold and 1.57 V, in the whole channel
    * - R8
      - Limiter stages with plain diode loads sit near 0.65 V and leave the tails in triode at
        the ripple trough
@@ -70,7 +70,7 @@ list with its measured figure. Every figure here is from schematic runs of the n
        operation
      - costs most of a margin
      - SA and D2C offsets 6 mV rms or less, chain gain 40 dB or more
-     - strongarm and d2c offset rows, limiter gain row. Fixed on nominal and mismatch runs: SA 2.1 mV rms, converter 3.8 mV rms, gain 40.5 dB or more
+     - strongarm and d2c offset rows, limiter gain row. Fixed on nominal and mismatch runs: SA 2.0 mV rms, converter 3.8 mV rms, gain 40.5 dB or more
    * - R10
      - A DAC segment one unit short is passed by the yield row with about 94% chance
      - blocks the faults check
@@ -82,12 +82,12 @@ list with its measured figure. Every figure here is from schematic runs of the n
        first decisions
      - minor
      - Start-up limit 0.5 us, 100 ns ramp added
-     - startup at 100n and 100u, -40 and 125 C. Open: the loop does not wind up, but the swing settles 12 to 20% high, so agc_settle misses at every corner1
+     - startup at 100n and 100u, -40 and 125 C. Open: the loop does not wind up, but the swing settles 12 to 20% high, so agc_settle misses at every corner. There is no separate clamp on the gate; its travel is limited by the integrator's slew only1
    * - R12
      - CPU budget of the whole run
      - minor
      - Budget rebuilt, CPU time of each bench recorded
-     - the note "CPU time of the benches". Open: the loop does not wind up, but the swing settles 12 to 20% high, so agc_settle misses at every corner2
+     - the note "CPU time of the benches". Open: the loop does not wind up, but the swing settles 12 to 20% high, so agc_settle misses at every corner. There is no separate clamp on the gate; its travel is limited by the integrator's slew only2
    * - S1
      - The FSM has no power-on reset; flip-flops wake in random states, cal_done could be high
        before en, and an en synchroniser waking at 1 could miss the rising edge

@@ -31,7 +31,7 @@ All figures are from schematic simulations in ngspice (no layout is drawn yet), 
 | supply current, tt | 8 mA | 5.02 mA at 10 uA | channel | met |
 | out edges between en and the first light | 0 | 0 | channel | met |
 | threshold error after calibration, ss_cold | within 1 mV | 7.5 to 18.6 mV over 20 samples | threshold | missed |
-| input noise, 1 kHz to 200 MHz | 0.15 uA rms | 0.036 uA rms (stretch 0.08 met) | noise | met |
+| input noise, 1 kHz to 200 MHz | 0.15 uA rms | 0.060 uA rms (stretch 0.08 met) | noise | met |
 | PWD added by 100 mV, 1 MHz ripple | 1 ns | 1.39 ns at ss_hot, 0.70 to 1.00 elsewhere | ripple | missed at ss_hot |
 | TIA overshoot, loop closed | 15% | 25.7% at ss_cold, 100 uA | loops | missed |
 | AGC control overshoot after +-20% steps | 20% | 36.6% at ss_hot, 500 uA | loops | missed |
@@ -40,7 +40,7 @@ All figures are from schematic simulations in ngspice (no layout is drawn yet), 
 | FSM through the stock flow | 0 violations, slack 0 ns or more | 0, +0.13 ns (hold) | cal_flow | met |
 | threshold yield and model agreement | 98%, 0.4 ns | model not built yet | | pending |
 
-Block figures, also schematic: limiter gain 40.5 to 55.4 dB and bandwidth 255 to 342 MHz, raw offset 2.6 mV rms (20 samples, ss_cold); trim DAC LSB 0.50 mV and DNL 0.08 LSB or less; StrongARM offset 2.1 mV rms and decision 1.06 ns or less; converter offset 3.8 mV rms and skew within 0.15 ns; Vx 0.493 to 0.511 V; half swing at 0.46 to 0.49 of the peak current at 10 uA; follower current 402 uA or more at 500 uA. What is still open, with its figure and reason, is listed in signoff/pending.
+Block figures, also schematic: limiter gain 40.5 to 55.4 dB and bandwidth 255 to 342 MHz, raw offset 2.6 mV rms (20 samples, ss_cold); trim DAC LSB 0.50 mV and DNL 0.08 LSB or less; StrongARM offset 2.0 mV rms and decision 1.22 ns or less; converter offset 3.8 mV rms and skew within 0.18 ns; Vx 0.493 to 0.511 V; half swing at 0.45 to 0.50 of the peak current at 10 uA; follower current 296 uA at ss_hot and 390 uA or more elsewhere at 500 uA, so that row misses at ss_hot. The block figures come from the block benches (limiter, trim_dac, strongarm, d2c, bias_levels, tia_dc), which feed their blocks through a source resistance of the driving stage; tia_dc, noise and headroom_tia run the whole channel with its logic pins at DC. What is still open, with its figure and reason, is listed in signoff/pending.
 
 ![Whole channel at tt, 10 uA](doc/channel_tt_10u.png)
 
