@@ -21,4 +21,4 @@ Each ngspice run is single-threaded. The figures below are the CPU time of one r
 
 Before the trim DAC's units became fingers of shared devices, one channel run took 11.7 CPU minutes at tt with the trapezoidal rule, against about 7 now. The threshold bench, with its 20 samples, is the largest share of a sign-off.
 
-The first whole CI run (`.ci/run` on a clean clone, this machine, 8 cores) took 979 s of wall time, of which the spec check took 970 s. That run had tia_dc, noise and headroom_tia on the TIA pair alone, which took seconds. A machine with 2 cores has not been measured. Scaled by the cores it would need a little over an hour, inside the 120 minutes that CI allows.
+The first whole CI run (`.ci/run` on a clean clone, this machine, 8 cores) took 979 s of wall time, of which the spec check took 970 s. That run had tia_dc, noise and headroom_tia on the TIA pair alone, which took seconds. The second run, with those benches on the whole channel, took 1170 s, of which the spec check took 1162 s. A machine with 2 cores has not been measured. Scaled by the cores it would need a little over an hour, inside the 120 minutes that CI allows.
