@@ -1,10 +1,12 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+DRAWN := limiter trim_dac strongarm
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl generated sim test pytest signoff pending clean cal-logic
+.PHONY: all rtl generated layout sim test pytest signoff pending clean cal-logic
 
-all: rtl generated
+all: rtl generated layout
 
 # LOGIC
 rtl: build/rtl/taurx_cal.vvp
@@ -23,6 +25,14 @@ cal-logic: build/rtl/taurx_cal_tb.vvp
 	grep -E '^(FAIL|UNKNOWN)' build/rtl/cal_logic.log || true
 	grep -E '^failures = [0-9]+$$' build/rtl/cal_logic.log
 	grep -E '^unknowns = [0-9]+$$' build/rtl/cal_logic.log
+
+# LAYOUT
+# Each drawn block is one klayout.db script; the GDS is built, never committed.
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(LAYOUT_PYTHON) $< $@
 
 # GENERATED BENCH INPUTS
 generated:

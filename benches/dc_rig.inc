@@ -9,7 +9,8 @@ vfsm_t3 fsm_t3 0 0
 vfsm_t2 fsm_t2 0 0
 vfsm_t1 fsm_t1 0 0
 vfsm_t0 fsm_t0 0 0
-vfsm_a5 fsm_a5 0 {vdd}
+vfsm_a6 fsm_a6 0 {vdd}
+vfsm_a5 fsm_a5 0 0
 vfsm_a4 fsm_a4 0 0
 vfsm_a3 fsm_a3 0 0
 vfsm_a2 fsm_a2 0 0
@@ -21,6 +22,6 @@ vfsm_done fsm_done 0 {vdd}
 .include spice/taurx.spice
 xdut vdd 0 pd out cal_done
 + fsm_t7 fsm_t6 fsm_t5 fsm_t4 fsm_t3 fsm_t2 fsm_t1 fsm_t0
-+ fsm_a5 fsm_a4 fsm_a3 fsm_a2 fsm_a1 fsm_a0 fsm_sa_clk fsm_cal fsm_done sa_q1 sa_q0 taurx
++ fsm_a6 fsm_a5 fsm_a4 fsm_a3 fsm_a2 fsm_a1 fsm_a0 fsm_sa_clk fsm_cal fsm_done sa_q1 sa_q0 taurx
 xbout out 0 0 vdd vdd out_buf sky130_fd_sc_hd__buf_4
 cout out_buf 0 50f

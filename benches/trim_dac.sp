@@ -33,7 +33,7 @@ Xb1 c1 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 Xb0 c0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 
 * DEVICES UNDER TEST
-Xdac vdd 0 b7 b6 b5 b4 b3 b2 b1 b0 inj_p inj_n ixp trim_dac
+Xdac vdd 0 b7 b6 b5 b4 b3 b2 b1 b0 0 inj_p inj_n vdd ixp trim_dac
 Xlim vdd 0 in_t in_d inj_p inj_n out_p out_n ibp limiter
 
 .control

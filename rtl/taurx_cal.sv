@@ -4,13 +4,13 @@ module taurx_cal #(
     parameter int unsigned WAIT_CYCLES = 6,
     parameter logic [7:0] THRESHOLD_CODE = 8'd80,  // Vsw over two DAC LSBs
     parameter logic [7:0] TRIM_ZERO = 8'd64,
-    parameter logic [5:0] AGC_TRIM_ZERO = 6'd32
+    parameter logic [6:0] AGC_TRIM_ZERO = 7'd64
 ) (
     input  logic       clk,
     input  logic       en,          // low holds everything in reset
     input  logic [1:0] sa_out,      // [1] SA2 on the AGC preamp, [0] SA1 on the limiter output
     output logic [7:0] trim,
-    output logic [5:0] agc_trim,
+    output logic [6:0] agc_trim,
     output logic       sa_clk,
     output logic       cal,
     output logic       cal_done
@@ -64,8 +64,8 @@ module taurx_cal #(
 
         SETTLE:
           if (count == 0) begin
-            agc_trim <= 6'b100000;
-            bit_index <= 3'd5;
+            agc_trim <= 7'b1000000;
+            bit_index <= 3'd6;
             strobe_enable <= 1'b1;
             state <= AGC_SEARCH;
           end else count <= count - 1'b1;

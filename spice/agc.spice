@@ -1,4 +1,4 @@
-.subckt agc vdd vss tia dum vg cal t5 t4 t3 t2 t1 t0 pre_p pre_n ibn ixn
+.subckt agc vdd vss tia dum vg cal t6 t5 t4 t3 t2 t1 t0 pre_p pre_n isw ibn ixn
 
 * BIAS
 xdn ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ constant-gm input diode
@@ -18,6 +18,8 @@ Cw_pbl pbl vss 2f $ wire estimate
 * CONTROL INVERTERS
 xcin calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 xcip calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+xin6 t6b t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xip6 t6b t6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
 xin5 t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 xip5 t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
 xin4 t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
@@ -31,6 +33,7 @@ xip1 t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 xin0 t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 xip0 t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
 Cw_calb calb vss 2f $ wire estimate
+Cw_t6b t6b vss 2f $ wire estimate
 Cw_t5b t5b vss 2f $ wire estimate
 Cw_t4b t4b vss 2f $ wire estimate
 Cw_t3b t3b vss 2f $ wire estimate
@@ -81,14 +84,28 @@ Cw_hpd hpd vss 1f $ wire estimate
 
 * PREAMP, FIRST STAGE
 * Vsw and the trim are currents through the source resistors of the pair, so the null sits at
-* det_t - det_d = -(4 kOhm x 20 uA) + 1 kOhm x (trim on side a - trim on side b).
-xpt tp pbx vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1 nf=2 ad=3.77 as=3.77 pd=27.16 ps=27.16 $ 56 uA: 2 x 10 branch, 20 Vsw, 16 trim
-xr2a tp ta vss sky130_fd_pr__res_high_po w=1 l=1.94 $ 1 kOhm trim tap
-xr1a ta sa vss sky130_fd_pr__res_high_po w=1 l=8.1 $ 3 kOhm, 4 kOhm with xr2a for Vsw
-xr2b tp tb vss sky130_fd_pr__res_high_po w=1 l=1.94 $ matched to xr2a
-xr1b tb sb vss sky130_fd_pr__res_high_po w=1 l=8.1 $ matched to xr1a
-xpa qn det_t sa sa sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ wide for gm, n-well to source
-xpb qp det_d sb sb sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ matched to xpa
+* det_t - det_d = -(4 Ru x Isw) + 2 Ru x (trim on side a - trim on side b). Ru is the limiter's Rt
+* unit and Isw is 80 units of the trim DAC, so Vsw is 2 k LSB of the chain at every corner.
+xpt tp pbx vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ 70 uA: 2 x 10 branch, 19 Vsw, 30 trim, 0.2 half step
+xr2a1 tp ta1 vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ Rt unit, trim tap at two units
+xr2a2 ta1 ta vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ Rt unit
+xr1a1 ta sa1 vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ Rt unit, four in all for Vsw
+xr1a2 sa1 sa vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ Rt unit
+xr2b1 tp tb1 vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ matched to side a
+xr2b2 tb1 tb vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ matched to side a
+xr1b1 tb sb1 vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ matched to side a
+xr1b2 sb1 sb vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ matched to side a
+xpa pda det_t sa sa sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ wide for gm, n-well to source
+xpb pdb det_d sb sb sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ matched to xpa
+* The two sources sit Vsw apart, so with plain loads the pair ran at drain voltages Vsw apart and
+* DIBL moved the null by 4 mV. Each drain is cascoded from a follower of its own gate, so both
+* devices keep the same source-drain voltage at any level.
+xlfa vdd det_t lfa lfa sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ follower in weak inversion, about 0.3 V below its gate, isolated p-well
+xlfb vdd det_d lfb lfb sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ matched to xlfa
+xlsa lfa ibn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.25 uA
+xlsb lfb ibn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.25 uA
+xcsa qn lfa pda pda sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ cascode, n-well to source
+xcsb qp lfb pdb pdb sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ matched to xcsa
 xrla qn vss vss sky130_fd_pr__res_high_po w=0.5 l=70 $ 47 kOhm, output common mode near 0.4 V
 xrlb qp vss vss sky130_fd_pr__res_high_po w=0.5 l=70 $ matched to xrla
 Cw_tp tp vss 5f $ wire estimate
@@ -98,41 +115,60 @@ Cw_sa sa vss 2f $ wire estimate
 Cw_sb sb vss 2f $ wire estimate
 Cw_qp qp vss 2f $ wire estimate
 Cw_qn qn vss 2f $ wire estimate
+Cw_pda pda vss 2f $ wire estimate
+Cw_pdb pdb vss 2f $ wire estimate
+Cw_lfa lfa vss 1f $ wire estimate
+Cw_lfb lfb vss 1f $ wire estimate
 
 * Vsw CURRENT
-* During calibration the Vsw current is taken from the tail node instead, so the branches keep their currents.
-xsw vsx ixn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA of Vx/R
-xswa sa calb vsx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xswb tp cal vsx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-Cw_vsx vsx vss 2f $ wire estimate
+* isw sinks the Vsw current in the trim DAC. During calibration it is taken from the tail node
+* instead, so the branches keep their currents.
+xswa sa calb isw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xswb tp cal isw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 
 * TRIM
 * Each bit steers its current between the two taps, so the tail load does not depend on the code.
-* LSB 0.25 uA x 2 x 1 kOhm = 0.5 mV, null in the middle of the range at code 31.5.
-xtm5 m5 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 8 uA
+* LSB 0.235 uA x 2 x 2 Ru = 0.94 mV at the detectors, range +-60 mV, null at code 63.5.
+xtm6 m6 ixn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 15 uA
+xta6 ta t6 m6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+xtb6 tb t6b m6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+xtm5 m5 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.218 as=0.218 pd=2.66 ps=2.66 $ 7.5 uA
 xta5 ta t5 m5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 xtb5 tb t5b m5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
-xtm4 m4 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.05 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 uA
+xtm4 m4 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.12 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 3.8 uA
 xta4 ta t4 m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 xtb4 tb t4b m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
-xtm3 m3 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 uA
+xtm3 m3 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.24 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1.9 uA
 xta3 ta t3 m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 xtb3 tb t3b m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
-xtm2 m2 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 uA
+xtm2 m2 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.48 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.94 uA
 xta2 ta t2 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 xtb2 tb t2b m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
-xtm1 m1 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.5 uA
+xtm1 m1 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.96 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.47 uA
 xta1 ta t1 m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 xtb1 tb t1b m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
-xtm0 m0 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.25 uA
+xtm0 m0 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.92 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.235 uA
 xta0 ta t0 m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 xtb0 tb t0b m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+
+* HALF STEP DURING CAL
+* One LSB current sinks from tb while cal is high, half a step toward the lower code, so the search
+* ends on the code nearest the null. Outside cal it is taken from the tail node, outside the taps.
+xtmh mh ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.92 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.235 uA, as bit 0
+xthb tb cal mh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+xtht tp calb mh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+Cw_m6 m6 vss 1f $ wire estimate
 Cw_m5 m5 vss 1f $ wire estimate
 Cw_m4 m4 vss 1f $ wire estimate
 Cw_m3 m3 vss 1f $ wire estimate
 Cw_m2 m2 vss 1f $ wire estimate
 Cw_m1 m1 vss 1f $ wire estimate
 Cw_m0 m0 vss 1f $ wire estimate
+Cw_mh mh vss 1f $ wire estimate
+Cw_ta1 ta1 vss 1f $ wire estimate
+Cw_tb1 tb1 vss 1f $ wire estimate
+Cw_sa1 sa1 vss 1f $ wire estimate
+Cw_sb1 sb1 vss 1f $ wire estimate
 
 * PREAMP, SECOND STAGE
 xq2t q2 pbx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA tail
@@ -181,26 +217,52 @@ Cw_fa fa vss 2f $ wire estimate
 Cw_fp fp vss 2f $ wire estimate
 
 * INTEGRATOR
-* A degenerated pair sets the transconductance near the null. After a large error the saturated
-* preamp drives about 6 uA through the degeneration, which slews the gate at about 2 V/us.
-xit1 h1 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 6 uA
-xit2 h2 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 6 uA
-xird h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 150 kOhm degeneration, about 7 uS
+* A weak degenerated pair takes the last few mV, so its mirror errors, which scale with its tail
+* current, stay small at the detectors. Larger errors go through the boost pairs below.
+xit1 h1 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=2.18 ps=2.18 $ 0.75 uA
+xit2 h2 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=2.18 ps=2.18 $ 0.75 uA
+xird h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 150 kOhm degeneration, about 4 uS
 xi1 d1 pa_p h1 h1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ n-well to source
 xi2 d2 pa_n h2 h2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xi1
-xid1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low overdrive, long for mirror accuracy
-xid2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low overdrive, long for mirror accuracy
-xim1 u1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror
-xiu1 u1 u1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror
-xio1 vg u1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sources into vg while pa_p is low
-xio2 vg d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks from vg while pa_p is high
-xci1 vg vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF
-* cal pulls the gate to the rail, so the TIA pair sits at minimum gain
-xcal vg calb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kOhm, outruns the integrator
+xid1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L 6 because the output sits anywhere from 0.3 to 1.4 V
+xid2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L 6 because the output sits anywhere from 0.3 to 1.4 V
+xim1 u1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror
+xiu1 u1 u1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror
+xio1 vg u1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sources into vg while pa_p is low
+xio2 vg d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks from vg while pa_p is high
 Cw_h1 h1 vss 2f $ wire estimate
 Cw_h2 h2 vss 2f $ wire estimate
 Cw_d1 d1 vss 2f $ wire estimate
 Cw_d2 d2 vss 2f $ wire estimate
 Cw_u1 u1 vss 2f $ wire estimate
+
+* BOOST
+* Outside about 2 mV at the detectors a 1:8 pair on the preamp output steers up to 6 uA into or
+* out of the gate, 2 V/us on its 3 pF, for acquisition and large steps. It starts below the fast
+* release window, so the release can never park the error where the boost is off. The bleeds
+* take the pair's share at the null, so no boost current flows there.
+xbut hu pbn vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=7.18 ps=7.18 $ 4 uA tail
+xbua ua pa_p hu hu sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:8 sets the onset, 8 um2 for a small offset
+xbub vss pa_n hu hu sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 1:8 against xbua
+xbud ua ua vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror
+xbul ua ibn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 uA bleed
+xbum up ua vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x
+xbup up up vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror
+xbuo vg up vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lowers the gain while the swing is too large
+xbdt hd2 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=7.18 ps=7.18 $ 4 uA tail
+xbda da pa_n hd2 hd2 sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:8 sets the onset
+xbdb vss pa_p hd2 hd2 sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 1:8 against xbda
+xbdd da da vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror
+xbdl da ibn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 uA bleed
+xbdo vg da vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ raises the gain while the swing is too small
+Cw_hu hu vss 2f $ wire estimate
+Cw_ua ua vss 2f $ wire estimate
+Cw_up up vss 2f $ wire estimate
+Cw_hd2 hd2 vss 2f $ wire estimate
+Cw_da da vss 2f $ wire estimate
+
+xci1 vg vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF
+* cal pulls the gate to the rail, so the TIA pair sits at minimum gain
+xcal vg calb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kOhm, outruns the integrator
 Cw_vg vg vss 10f $ wire estimate, runs to both TIAs
 .ends

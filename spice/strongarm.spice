@@ -14,6 +14,14 @@ Xlpb ob oa xb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.5
 Xlna oa ob vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, offset divided by the pair gain
 Xlnb ob oa vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, offset divided by the pair gain
 
+* LATCH DUMMIES
+* Each PMOS latch strip ends in a dummy finger at both sides. The gates are on vdd and the
+* diffusion on both sides of each is xa or xb, so LVS keeps them as devices.
+Xdpa1 xa vdd xa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=0.58 as=0.58 pd=4.29 ps=4.29
+Xdpa2 xa vdd xa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=0.58 as=0.58 pd=4.29 ps=4.29
+Xdpb1 xb vdd xb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=0.58 as=0.58 pd=4.29 ps=4.29
+Xdpb2 xb vdd xb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=0.58 as=0.58 pd=4.29 ps=4.29
+
 * RESET
 Xrxa xa clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, adds little to the latch nodes
 Xrxb xb clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, adds little to the latch nodes
@@ -35,20 +43,4 @@ Xb2n m2 q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 Xb1p qb sa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, light load
 Xb2p qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, light load
 
-* WIRE ESTIMATES
-Cw_clkb clkb vss 3f
-Cw_ts ts vss 3f
-Cw_xa xa vss 2f
-Cw_xb xb vss 2f
-Cw_oa oa vss 2f
-Cw_ob ob vss 2f
-Cw_sa sa vss 1f
-Cw_sb sb vss 1f
-Cw_m1 m1 vss 0.5f
-Cw_m2 m2 vss 0.5f
-Cw_qb qb vss 1f
-Cw_q q vss 5f
-Cw_inp inp vss 5f
-Cw_inn inn vss 5f
-Cw_clk clk vss 5f
 .ends

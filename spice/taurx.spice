@@ -1,6 +1,6 @@
 .subckt taurx vdd vss pd out cal_done
 + fsm_t7 fsm_t6 fsm_t5 fsm_t4 fsm_t3 fsm_t2 fsm_t1 fsm_t0
-+ fsm_a5 fsm_a4 fsm_a3 fsm_a2 fsm_a1 fsm_a0 fsm_sa_clk fsm_cal fsm_done sa_q1 sa_q0
++ fsm_a6 fsm_a5 fsm_a4 fsm_a3 fsm_a2 fsm_a1 fsm_a0 fsm_sa_clk fsm_cal fsm_done sa_q1 sa_q0
 
 * BIAS
 xbias vdd vss vx ibp_tia_t ibp_tia_d ixn_tia_t ixn_tia_d ibn_agc ixn_agc ibp_lim ixp_dac ibn_d2c bias
@@ -18,11 +18,11 @@ xcd4 dum_in vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xcpad dum_in vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 
 * AGC
-xagc vdd vss tia_out dum_out vg cal a5 a4 a3 a2 a1 a0 pre_p pre_n ibn_agc ixn_agc agc
+xagc vdd vss tia_out dum_out vg cal a6 a5 a4 a3 a2 a1 a0 pre_p pre_n isw ibn_agc ixn_agc agc
 
 * LIMITER AND TRIM
 xlim vdd vss tia_out dum_out inj_p inj_n lim_p lim_n ibp_lim limiter
-xdac vdd vss t7 t6 t5 t4 t3 t2 t1 t0 inj_p inj_n ixp_dac trim_dac
+xdac vdd vss t7 t6 t5 t4 t3 t2 t1 t0 cal inj_p inj_n isw ixp_dac trim_dac
 
 * DECISION
 * Light drives lim_n above lim_p, so the converter reads lim_n as its positive input.
@@ -39,6 +39,7 @@ xbt3 fsm_t3 vss vss vdd vdd t3 sky130_fd_sc_hd__buf_2
 xbt2 fsm_t2 vss vss vdd vdd t2 sky130_fd_sc_hd__buf_2
 xbt1 fsm_t1 vss vss vdd vdd t1 sky130_fd_sc_hd__buf_2
 xbt0 fsm_t0 vss vss vdd vdd t0 sky130_fd_sc_hd__buf_2
+xba6 fsm_a6 vss vss vdd vdd a6 sky130_fd_sc_hd__buf_2
 xba5 fsm_a5 vss vss vdd vdd a5 sky130_fd_sc_hd__buf_2
 xba4 fsm_a4 vss vss vdd vdd a4 sky130_fd_sc_hd__buf_2
 xba3 fsm_a3 vss vss vdd vdd a3 sky130_fd_sc_hd__buf_2
@@ -64,4 +65,5 @@ cw_sa_clk sa_clk vss 10f
 cw_cal cal vss 10f
 cw_cal_done cal_done vss 5f
 cw_vx vx vss 10f
+cw_isw isw vss 10f
 .ends taurx

@@ -9,7 +9,7 @@ module taurx_cal_tb;
   logic en;                       // unknown until the supply is up, as on silicon
   logic [1:0] sa_out = 2'b00;
   logic [7:0] trim;
-  logic [5:0] agc_trim;
+  logic [6:0] agc_trim;
   logic sa_clk, cal, cal_done;
 
   taurx_cal dut (.*);
@@ -53,7 +53,7 @@ module taurx_cal_tb;
     #5;
     check_known("in reset");
     check(!cal_done && !cal, "reset leaves cal or cal_done high");
-    check(trim == 8'd144 && agc_trim == 6'd32, "reset codes are not zero trim plus the threshold code");
+    check(trim == 8'd144 && agc_trim == 7'd64, "reset codes are not zero trim plus the threshold code");
     repeat (2) @(negedge clk);
     en = 1'b1;
     cycles = 0;
@@ -81,9 +81,9 @@ module taurx_cal_tb;
     #1 check_known("with en low from power-up");
     calibrate(97, 19);
     calibrate(0, 0);
-    calibrate(64, 32);
-    calibrate(175, 63);
-    calibrate(200, 45);       // saturates at 255
+    calibrate(64, 64);
+    calibrate(175, 127);
+    calibrate(200, 90);       // saturates at 255
     calibrate(255, 1);
 
     // en low in the middle of a search resets at once
