@@ -44,8 +44,10 @@ benches/light_prbs7.inc:
 	$(PYTHON) -m taurx.light --repeats 3 $@
 
 # WHOLE CHANNEL AT TYPICAL, 10 uA
+# signoff sim exits non-zero when a row misses, which must not stop the plot. A run that failed
+# leaves no record, and then the plot step fails.
 sim: all
-	$(SIGNOFF) sim signoff/taurx.toml channel --corner tt --at ipk=10u
+	-$(SIGNOFF) sim signoff/taurx.toml channel --corner tt --at ipk=10u
 	$(PYTHON) -m taurx.plot build/signoff/taurx.sim.channel/spec doc/channel_tt_10u.png
 
 # TESTS AND SIGN-OFF

@@ -21,7 +21,8 @@ ilong vdd_pd lsense pwl(0 0 2700n 0 2701n 10u 3500n 10u)
 run
 * 50 ns PULSE, SINGLE '1' AND LONG RUN
 * Each error is the true detector's hold, averaged over the last period, less the lowest tia_out
-* of that period, against the replica's hold less dum_out, in mV.
+* of that period, against the replica's hold less dum_out, in mV. The overshoot gap is half the
+* difference between the lowest tia_out of a 50 ns pulse and its flat part, so it is at the threshold.
 let true_hold = v(xdut.xagc.det_t) - v(xdut.tia_out)
 meas tran tia_pulse min v(xdut.tia_out) from=1400n to=1460n
 meas tran hold_pulse avg v(xdut.xagc.det_t) from=1400n to=1500n
@@ -32,11 +33,14 @@ meas tran hold_single avg v(xdut.xagc.det_t) from=2600n to=2700n
 meas tran replica_single find replica at=2699n
 meas tran hold_long find true_hold at=3499n
 meas tran replica_long find replica at=3499n
+meas tran tia_flat avg v(xdut.tia_out) from=1435n to=1450n
+let gap_mv = 500 * (tia_flat - tia_pulse)
 let single_mv = 1000 * ((hold_single - tia_single) - replica_single)
 let pulse_mv = 1000 * ((hold_pulse - tia_pulse) - replica_pulse)
 let long_mv = 1000 * (hold_long - replica_long)
 echo "single_mv = $&single_mv"
 echo "pulse_mv = $&pulse_mv"
 echo "long_mv = $&long_mv"
+echo "overshoot_gap_mv = $&gap_mv"
 .endc
 .end

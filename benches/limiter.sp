@@ -28,6 +28,42 @@ Xb1 zero 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 Xb0 zero 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 Xdac vdd 0 b7 b6 b5 b4 b3 b2 b1 b0 0 inj_p inj_n vdd ixp trim_dac
 
+* HEADROOM PROBES
+* The drawn limiter is simulated from its extracted netlist, whose devices carry other names, so
+* each tail and pair is copied here with its terminals forced to the limiter's own nets, and the
+* copies give vds and vdsat. The copies draw their current from the sources, not from vdd or the limiter.
+Eprobe_vdd probe_vdd 0 vdd 0 1
+Eprobe_out_n probe_out_n 0 out_n 0 1
+Eprobe_out_p probe_out_p 0 out_p 0 1
+Eprobe_o1n probe_o1n 0 xlim.o1n 0 1
+Eprobe_o1p probe_o1p 0 xlim.o1p 0 1
+Eprobe_o2n probe_o2n 0 xlim.o2n 0 1
+Eprobe_o2p probe_o2p 0 xlim.o2p 0 1
+Eprobe_o3n probe_o3n 0 xlim.o3n 0 1
+Eprobe_o3p probe_o3p 0 xlim.o3p 0 1
+Eprobe_o4n probe_o4n 0 xlim.o4n 0 1
+Eprobe_o4p probe_o4p 0 xlim.o4p 0 1
+Eprobe_s1 probe_s1 0 xlim.s1 0 1
+Eprobe_s2 probe_s2 0 xlim.s2 0 1
+Eprobe_s3 probe_s3 0 xlim.s3 0 1
+Eprobe_s4 probe_s4 0 xlim.s4 0 1
+Eprobe_s5 probe_s5 0 xlim.s5 0 1
+Xprobe_t1 probe_s1 ibp probe_vdd probe_vdd sky130_fd_pr__pfet_01v8 w=175 nf=35 l=0.5
+Xprobe_p1a probe_o1n inj_p probe_s1 probe_s1 sky130_fd_pr__pfet_01v8_lvt w=72 nf=8 l=0.35
+Xprobe_p1b probe_o1p inj_n probe_s1 probe_s1 sky130_fd_pr__pfet_01v8_lvt w=72 nf=8 l=0.35
+Xprobe_t2 probe_s2 ibp probe_vdd probe_vdd sky130_fd_pr__pfet_01v8 w=110 nf=22 l=0.5
+Xprobe_p2a probe_o2n probe_o1p probe_s2 probe_s2 sky130_fd_pr__pfet_01v8_lvt w=22 nf=4 l=0.35
+Xprobe_p2b probe_o2p probe_o1n probe_s2 probe_s2 sky130_fd_pr__pfet_01v8_lvt w=22 nf=4 l=0.35
+Xprobe_t3 probe_s3 ibp probe_vdd probe_vdd sky130_fd_pr__pfet_01v8 w=110 nf=22 l=0.5
+Xprobe_p3a probe_o3n probe_o2p probe_s3 probe_s3 sky130_fd_pr__pfet_01v8_lvt w=20 nf=4 l=0.35
+Xprobe_p3b probe_o3p probe_o2n probe_s3 probe_s3 sky130_fd_pr__pfet_01v8_lvt w=20 nf=4 l=0.35
+Xprobe_t4 probe_s4 ibp probe_vdd probe_vdd sky130_fd_pr__pfet_01v8 w=110 nf=22 l=0.5
+Xprobe_p4a probe_o4n probe_o3p probe_s4 probe_s4 sky130_fd_pr__pfet_01v8_lvt w=18 nf=4 l=0.35
+Xprobe_p4b probe_o4p probe_o3n probe_s4 probe_s4 sky130_fd_pr__pfet_01v8_lvt w=18 nf=4 l=0.35
+Xprobe_t5 probe_s5 ibp probe_vdd probe_vdd sky130_fd_pr__pfet_01v8 w=110 nf=22 l=0.5
+Xprobe_p5a probe_out_n probe_o4p probe_s5 probe_s5 sky130_fd_pr__pfet_01v8_lvt w=16 nf=4 l=0.35
+Xprobe_p5b probe_out_p probe_o4n probe_s5 probe_s5 sky130_fd_pr__pfet_01v8_lvt w=16 nf=4 l=0.35
+
 * DEVICE UNDER TEST
 Xlim vdd 0 in_t in_d inj_p inj_n out_p out_n ibp limiter
 Cl_p out_p 0 20f
@@ -48,86 +84,86 @@ echo "offset_mv = $&offset"
 alter Vdm dc = $&vnull
 op
 let tail_margin = 1
-let margin = abs(@m.xlim.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlim.xmt1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = abs(@m.xprobe_t1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xprobe_t1.msky130_fd_pr__pfet_01v8[vdsat])
 if margin < tail_margin
   let tail_margin = margin
 end
-let margin = abs(@m.xlim.xmt2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlim.xmt2.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = abs(@m.xprobe_t2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xprobe_t2.msky130_fd_pr__pfet_01v8[vdsat])
 if margin < tail_margin
   let tail_margin = margin
 end
-let margin = abs(@m.xlim.xmt3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlim.xmt3.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = abs(@m.xprobe_t3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xprobe_t3.msky130_fd_pr__pfet_01v8[vdsat])
 if margin < tail_margin
   let tail_margin = margin
 end
-let margin = abs(@m.xlim.xmt4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlim.xmt4.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = abs(@m.xprobe_t4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xprobe_t4.msky130_fd_pr__pfet_01v8[vdsat])
 if margin < tail_margin
   let tail_margin = margin
 end
-let margin = abs(@m.xlim.xmt5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlim.xmt5.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = abs(@m.xprobe_t5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xprobe_t5.msky130_fd_pr__pfet_01v8[vdsat])
 if margin < tail_margin
   let tail_margin = margin
 end
-let margin = abs(@m.xlim.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlim.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin = abs(@m.xprobe_p1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe_p1a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 if margin < tail_margin
   let tail_margin = margin
 end
-let margin = abs(@m.xlim.xmp1b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlim.xmp1b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin = abs(@m.xprobe_p1b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe_p1b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 if margin < tail_margin
   let tail_margin = margin
 end
-let margin = abs(@m.xlim.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlim.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin = abs(@m.xprobe_p2a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe_p2a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 if margin < tail_margin
   let tail_margin = margin
 end
-let margin = abs(@m.xlim.xmp2b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlim.xmp2b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin = abs(@m.xprobe_p2b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe_p2b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 if margin < tail_margin
   let tail_margin = margin
 end
-let margin = abs(@m.xlim.xmp3a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlim.xmp3a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin = abs(@m.xprobe_p3a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe_p3a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 if margin < tail_margin
   let tail_margin = margin
 end
-let margin = abs(@m.xlim.xmp3b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlim.xmp3b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin = abs(@m.xprobe_p3b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe_p3b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 if margin < tail_margin
   let tail_margin = margin
 end
-let margin = abs(@m.xlim.xmp4a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlim.xmp4a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin = abs(@m.xprobe_p4a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe_p4a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 if margin < tail_margin
   let tail_margin = margin
 end
-let margin = abs(@m.xlim.xmp4b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlim.xmp4b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin = abs(@m.xprobe_p4b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe_p4b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 if margin < tail_margin
   let tail_margin = margin
 end
-let margin = abs(@m.xlim.xmp5a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlim.xmp5a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin = abs(@m.xprobe_p5a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe_p5a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 if margin < tail_margin
   let tail_margin = margin
 end
-let margin = abs(@m.xlim.xmp5b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlim.xmp5b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin = abs(@m.xprobe_p5b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe_p5b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 if margin < tail_margin
   let tail_margin = margin
 end
 let tail_margin_mv = tail_margin * 1000
 echo "tail_margin_mv = $&tail_margin_mv"
 let tail_vds = 2
-let vds = abs(@m.xlim.xmt1.msky130_fd_pr__pfet_01v8[vds])
+let vds = abs(@m.xprobe_t1.msky130_fd_pr__pfet_01v8[vds])
 if vds < tail_vds
   let tail_vds = vds
 end
-let vds = abs(@m.xlim.xmt2.msky130_fd_pr__pfet_01v8[vds])
+let vds = abs(@m.xprobe_t2.msky130_fd_pr__pfet_01v8[vds])
 if vds < tail_vds
   let tail_vds = vds
 end
-let vds = abs(@m.xlim.xmt3.msky130_fd_pr__pfet_01v8[vds])
+let vds = abs(@m.xprobe_t3.msky130_fd_pr__pfet_01v8[vds])
 if vds < tail_vds
   let tail_vds = vds
 end
-let vds = abs(@m.xlim.xmt4.msky130_fd_pr__pfet_01v8[vds])
+let vds = abs(@m.xprobe_t4.msky130_fd_pr__pfet_01v8[vds])
 if vds < tail_vds
   let tail_vds = vds
 end
-let vds = abs(@m.xlim.xmt5.msky130_fd_pr__pfet_01v8[vds])
+let vds = abs(@m.xprobe_t5.msky130_fd_pr__pfet_01v8[vds])
 if vds < tail_vds
   let tail_vds = vds
 end

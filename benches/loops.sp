@@ -6,10 +6,10 @@ vdd_pd vdd_pd 0 {vdd}
 
 * LIGHT
 * Periodic light, 8 bits on and 8 off at 80 Mbit/s, 1 ns 10-90 % edges. The second source takes
-* 20 % off the amplitude from 2.6 us, the third puts it back from 4.6 us.
+* 20 % off the amplitude from 2.2 us, the third puts it back from 3.8 us.
 ilight vdd_pd lsense pulse(0 {ipk} 200.05n 1.25n 1.25n 98.75n 200n)
-ilower vdd_pd lsense pulse(0 {-0.2*ipk} 2600.05n 1.25n 1.25n 98.75n 200n)
-iupper vdd_pd lsense pulse(0 {0.2*ipk} 4600.05n 1.25n 1.25n 98.75n 200n)
+ilower vdd_pd lsense pulse(0 {-0.2*ipk} 2200.05n 1.25n 1.25n 98.75n 200n)
+iupper vdd_pd lsense pulse(0 {0.2*ipk} 3800.05n 1.25n 1.25n 98.75n 200n)
 .include benches/photodiode.inc
 
 * CHANNEL
@@ -21,11 +21,11 @@ iupper vdd_pd lsense pulse(0 {0.2*ipk} 4600.05n 1.25n 1.25n 98.75n 200n)
 
 .control
 save xdut.tia_out xdut.dum_out xdut.vg
-tran 0.1n 6.6u 0 50p
+tran 0.1n 5.4u 0 50p
 
 * TIA STEP, last pulse before the amplitude step
-let on = 2400.05n
-let off = 2500.05n
+let on = 2000.05n
+let off = 2100.05n
 let dark_from = on - 20n
 let lit_from = on + 80n
 let lit_to = on + 99n
@@ -46,19 +46,19 @@ echo "swing_mv = $&swing_mv"
 echo "tia_overshoot_pct = $&tia_os"
 
 * AGC STEPS, gate averaged over each 200 ns period of the light
-let periods = 10
+let periods = 8
 let gate = vector(2 * periods)
 let k = 0
 while k < 2 * periods
-  let start = 2.6u + k * 200n
+  let start = 2.2u + k * 200n
   let stop = start + 200n
   meas tran period_avg avg v(xdut.vg) from=$&start to=$&stop
   let gate[k] = period_avg
   let k = k + 1
 end
-meas tran gate_start avg v(xdut.vg) from=2.2u to=2.6u
-meas tran gate_lower avg v(xdut.vg) from=4.2u to=4.6u
-meas tran gate_end avg v(xdut.vg) from=6.2u to=6.6u
+meas tran gate_start avg v(xdut.vg) from=1.8u to=2.2u
+meas tran gate_lower avg v(xdut.vg) from=3.4u to=3.8u
+meas tran gate_end avg v(xdut.vg) from=5.0u to=5.4u
 let excursion = 0
 let k = 0
 while k < periods

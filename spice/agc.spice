@@ -211,56 +211,31 @@ xfd fa fa vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xfbl fa ibn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.6 uA bleed
 xfm fp fa vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
 xfp fp fp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
+xfk fp pbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.26 uA keeps xfo hard off once the pair lets go
 xfo det_t fp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x, up to 5.6 uA or 2.8 V/us on the hold node
 Cw_hf hf vss 2f $ wire estimate
 Cw_fa fa vss 2f $ wire estimate
 Cw_fp fp vss 2f $ wire estimate
 
 * INTEGRATOR
-* A weak degenerated pair takes the last few mV, so its mirror errors, which scale with its tail
-* current, stay small at the detectors. Larger errors go through the boost pairs below.
-xit1 h1 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=2.18 ps=2.18 $ 0.75 uA
-xit2 h2 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=2.18 ps=2.18 $ 0.75 uA
-xird h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 150 kOhm degeneration, about 4 uS
+* A degenerated pair sets the transconductance near the null. After a large error the saturated
+* preamp drives about 6 uA through the degeneration, which slews the gate at about 2 V/us.
+xit1 h1 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 6 uA
+xit2 h2 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 6 uA
+xird h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 150 kOhm degeneration, about 7 uS
 xi1 d1 pa_p h1 h1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ n-well to source
 xi2 d2 pa_n h2 h2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xi1
-xid1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L 6 because the output sits anywhere from 0.3 to 1.4 V
-xid2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L 6 because the output sits anywhere from 0.3 to 1.4 V
-xim1 u1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror
-xiu1 u1 u1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror
-xio1 vg u1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sources into vg while pa_p is low
-xio2 vg d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks from vg while pa_p is high
+xid1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ L 6 because the output sits anywhere from 0.3 to 1.4 V
+xid2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ L 6 because the output sits anywhere from 0.3 to 1.4 V
+xim1 u1 d1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ mirror
+xiu1 u1 u1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mirror
+xio1 vg u1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ sources into vg while pa_p is low
+xio2 vg d2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sinks from vg while pa_p is high
 Cw_h1 h1 vss 2f $ wire estimate
 Cw_h2 h2 vss 2f $ wire estimate
 Cw_d1 d1 vss 2f $ wire estimate
 Cw_d2 d2 vss 2f $ wire estimate
 Cw_u1 u1 vss 2f $ wire estimate
-
-* BOOST
-* Outside about 2 mV at the detectors a 1:8 pair on the preamp output steers up to 6 uA into or
-* out of the gate, 2 V/us on its 3 pF, for acquisition and large steps. It starts below the fast
-* release window, so the release can never park the error where the boost is off. The bleeds
-* take the pair's share at the null, so no boost current flows there.
-xbut hu pbn vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=7.18 ps=7.18 $ 4 uA tail
-xbua ua pa_p hu hu sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:8 sets the onset, 8 um2 for a small offset
-xbub vss pa_n hu hu sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 1:8 against xbua
-xbud ua ua vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror
-xbul ua ibn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 uA bleed
-xbum up ua vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x
-xbup up up vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror
-xbuo vg up vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lowers the gain while the swing is too large
-xbdt hd2 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=7.18 ps=7.18 $ 4 uA tail
-xbda da pa_n hd2 hd2 sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:8 sets the onset
-xbdb vss pa_p hd2 hd2 sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 1:8 against xbda
-xbdd da da vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror
-xbdl da ibn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 uA bleed
-xbdo vg da vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ raises the gain while the swing is too small
-Cw_hu hu vss 2f $ wire estimate
-Cw_ua ua vss 2f $ wire estimate
-Cw_up up vss 2f $ wire estimate
-Cw_hd2 hd2 vss 2f $ wire estimate
-Cw_da da vss 2f $ wire estimate
-
 xci1 vg vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF
 * cal pulls the gate to the rail, so the TIA pair sits at minimum gain
 xcal vg calb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kOhm, outruns the integrator

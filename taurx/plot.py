@@ -27,7 +27,7 @@ def plot(record, output, start=4.2e-6, stop=4.6e-6):
     axes[2].plot(t, columns["v(out)"][shown], color="black")
     axes[2].set_ylabel("out (V)")
     axes[2].set_xlabel("time (us)")
-    figure.suptitle(f"{Path(record).parent.name}: PRBS-7 at 80 Mbit/s, schematic")
+    figure.suptitle(f"{Path(record).parent.name}: PRBS-7 at 80 Mbit/s, drawn core extracted")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

@@ -13,7 +13,13 @@ SQUARE = (5.2e-6, 6.5e-6)
 SQUARE_PERIOD = 100e-9
 SQUARE_HIGH = (10e-9, 50e-9)       # inside each period, where the '1' level is flat
 
-COLUMNS = ["time", "v(out)", "v(cal_done)", "tia", "dum", "limiter", "light"]
+AGC_BITS = [f"v(fsm_a{bit})" for bit in range(6, -1, -1)]
+TRIM_BITS = [f"v(fsm_t{bit})" for bit in range(7, -1, -1)]
+COLUMNS = (["time", "v(out)", "v(cal_done)", "tia", "dum", "limiter", "light", "v(clk)", "v(sa_q1)", "v(sa_q0)",
+            "cal"] + AGC_BITS + TRIM_BITS)
+THRESHOLD_CODE = 80
+AGC_TOP = 127
+CHAIN_TOP = 255 - THRESHOLD_CODE
 
 
 def decision_level(time, signal, decision, level, window):
@@ -44,6 +50,34 @@ def one_level(time, signal, window, period, high, cycles=3):
     return float(np.mean(values))
 
 
+def code_at(columns, names, index, vdd):
+    """Integer held by the bit columns names (most significant first) at one sample."""
+    value = 0
+    for name in names:
+        value = 2 * value + int(columns[name][index] > vdd / 2)
+    return value
+
+
+def decisions(columns, vdd):
+    """Codes and comparator outputs just before each rising clock edge while cal is high."""
+    time = columns["time"]
+    rows = []
+    for edge in crossings(time, columns["v(clk)"] / vdd, 0.5, +1):
+        index = max(int(np.searchsorted(time, edge - 1e-9)) - 1, 0)
+        if columns["cal"][index] > vdd / 2:
+            rows.append((edge, code_at(columns, AGC_BITS, index, vdd), code_at(columns, TRIM_BITS, index, vdd),
+                         int(columns["v(sa_q1)"][index] > vdd / 2), int(columns["v(sa_q0)"][index] > vdd / 2)))
+    return rows
+
+
+def search_codes(columns, vdd, at):
+    """AGC code, chain code before k is added, and the least distance of either from its range's ends."""
+    index = int(np.searchsorted(columns["time"], at))
+    agc = code_at(columns, AGC_BITS, index, vdd)
+    chain = code_at(columns, TRIM_BITS, index, vdd) - THRESHOLD_CODE
+    return agc, chain, min(agc, AGC_TOP - agc, chain, CHAIN_TOP - chain)
+
+
 def figures(columns, vdd):
     """Every figure that the record allows, and the reasons for those it does not."""
     time = columns["time"]
@@ -60,6 +94,7 @@ def figures(columns, vdd):
         raise MeasureError("the '1' level is not below the dark level")
     middle = (v0 + v1) / 2
     result = {"dark_offset_mv": v0 * 1e3, "swing_mv": (v0 - v1) * 1e3}
+    result["agc_code"], result["chain_code"], result["code_margin"] = search_codes(columns, vdd, DARK[0])
     problems = []
     # lim_p - lim_n falls as light rises; out rises
     for name, decision, level, window in (("error_mv", columns["v(out)"] / vdd, 0.5, AFTER),
@@ -71,8 +106,16 @@ def figures(columns, vdd):
     return result, problems
 
 
+def trace(columns, vdd):
+    """Figures, and the decision of each calibration cycle on standard error for the run's log."""
+    for edge, agc, trim, sa2, sa1 in decisions(columns, vdd):
+        print(f"threshold: cycle at {edge * 1e6:.2f} us, agc_trim {agc}, trim {trim}, SA2 {sa2}, SA1 {sa1}",
+              file=sys.stderr)
+    return figures(columns, vdd)
+
+
 def main():
-    return post("threshold", "threshold.txt", COLUMNS, figures)
+    return post("threshold", "threshold.txt", COLUMNS, trace)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import pytest
 
 from taurx.measure import MeasureError
 from taurx.ripple import QUIET, RIPPLE, added_distortion
-from taurx.threshold import AFTER, BEFORE, SQUARE, decision_level, figures
+from taurx.threshold import AFTER, AGC_BITS, BEFORE, SQUARE, TRIM_BITS, decision_level, decisions, figures
 
 NS = 1e-9
 VDD = 1.8
@@ -16,7 +16,12 @@ def triangle(time, window, peak):
     return peak * np.clip(np.minimum(rising, falling), 0, 1)
 
 
-def threshold_record(before_mv=-30.0, after_mv=-41.0, delay=5 * NS):
+def code_columns(time, names, code):
+    return {name: np.full_like(time, VDD * ((code >> (len(names) - 1 - index)) & 1))
+            for index, name in enumerate(names)}
+
+
+def threshold_record(before_mv=-30.0, after_mv=-41.0, delay=5 * NS, agc=70, trim=150):
     time = np.arange(0, 6.5e-6, 0.2 * NS)
     depth = 0.1 * (triangle(time, BEFORE, 1) + triangle(time, AFTER, 1))
     square = (time >= SQUARE[0]) & (((time - SQUARE[0]) % 100e-9) < 50e-9)
@@ -25,8 +30,14 @@ def threshold_record(before_mv=-30.0, after_mv=-41.0, delay=5 * NS):
     late = np.interp(time - delay, time, signal)
     limiter = np.where(time < 2e-6, late - before_mv * 1e-3, 0.0)
     out = np.where((time > 3.9e-6) & (late < after_mv * 1e-3), VDD, 0.0)
-    return {"time": time, "v(out)": out, "v(cal_done)": VDD * (time > 3.9e-6), "tia": 0.6 + signal,
-            "dum": np.full_like(time, 0.6), "limiter": limiter, "light": -signal * 1e-4}
+    clock = VDD * (((time - 50 * NS) % (100 * NS)) < 50 * NS)
+    record = {"time": time, "v(out)": out, "v(cal_done)": VDD * (time > 3.9e-6), "tia": 0.6 + signal,
+              "dum": np.full_like(time, 0.6), "limiter": limiter, "light": -signal * 1e-4, "v(clk)": clock,
+              "v(sa_q1)": np.zeros_like(time), "v(sa_q0)": np.full_like(time, VDD),
+              "cal": VDD * ((time > 1.5e-6) & (time < 3.8e-6))}
+    record.update(code_columns(time, AGC_BITS, agc))
+    record.update(code_columns(time, TRIM_BITS, trim))
+    return record
 
 
 def test_threshold_known_answer():
@@ -36,6 +47,25 @@ def test_threshold_known_answer():
     assert result["error_mv"] == pytest.approx(-1.0, abs=0.05)
     assert result["untrimmed_mv"] == pytest.approx(10.0, abs=0.05)
     assert result["dark_offset_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_threshold_codes_and_their_margin():
+    result = figures(threshold_record(agc=70, trim=150), VDD)[0]
+    assert (result["agc_code"], result["chain_code"], result["code_margin"]) == (70, 70, 57)
+    assert figures(threshold_record(agc=3, trim=200), VDD)[0]["code_margin"] == 3
+    assert figures(threshold_record(agc=60, trim=250), VDD)[0]["code_margin"] == 5
+
+
+def test_threshold_code_at_an_end_has_no_margin():
+    assert figures(threshold_record(agc=0, trim=150), VDD)[0]["code_margin"] == 0
+    assert figures(threshold_record(agc=127, trim=150), VDD)[0]["code_margin"] == 0
+    assert figures(threshold_record(agc=64, trim=255), VDD)[0]["code_margin"] == 0
+
+
+def test_decisions_list_every_cycle_while_cal_is_high():
+    rows = decisions(threshold_record(agc=9, trim=201), VDD)
+    assert len(rows) == 23
+    assert all(row[1:] == (9, 201, 0, 1) for row in rows)
 
 
 def test_threshold_sign_follows_the_crossing():
