@@ -4,7 +4,7 @@ DRAWN := limiter trim_dac strongarm
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl generated layout sim test pytest signoff pending clean cal-logic
+.PHONY: all rtl generated layout sim test pytest signoff pending clean cal-logic crossings
 
 all: rtl generated layout
 
@@ -65,6 +65,27 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# CORNER CROSSINGS, OUTSIDE CI
+# Each block's shortest bench at the crossings that the supply, temperature and process ranges
+# allow. The figures are recorded in the note "Corner crossings".
+CROSSINGS := tt,ss_cold,ff_hot,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot
+CROSSINGS_LOW := ss_cold,ff_hot,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot
+CROSS := $(SIGNOFF) sim signoff/crossings/crossings.toml
+
+crossings: all
+	-$(CROSS) bias_levels --corner $(CROSSINGS) -j 2
+	-$(CROSS) startup --corner $(CROSSINGS) --at ramp=100n,100u --at temp=-40,125 -j 2
+	-$(CROSS) limiter --corner tt -j 2
+	-$(CROSS) limiter --corner $(CROSSINGS_LOW) --at vdd=1.62,1.57 -j 2
+	-$(CROSS) trim_dac --corner $(CROSSINGS) -j 2
+	-$(CROSS) strongarm --corner $(CROSSINGS) --samples 0 -j 2
+	-$(CROSS) d2c --corner $(CROSSINGS) --samples 0 -j 2
+	-$(CROSS) tia_dc --corner $(CROSSINGS) -j 2
+	-$(CROSS) headroom_tia --corner tt -j 2
+	-$(CROSS) headroom_tia --corner $(CROSSINGS_LOW) --at vdd=1.62,1.57 -j 2
+	-$(CROSS) noise --corner $(CROSSINGS) -j 2
+	-$(CROSS) swing_ratio --corner $(CROSSINGS) -j 2
 
 clean:
 	rm -rf build

@@ -30,8 +30,10 @@ let swing_loop = v(xdut.dum_out) - v(xdut.tia_out)
 echo "settled at 10 uA: vg $&gate, swing $&swing_loop"
 
 * swing against light at that gate
+* Every point of this sweep solves the whole channel again, with gmin stepping at the ss corners,
+* so the sweep takes 0.5 uA steps and the half-swing point is interpolated between them.
 alter vgate dc = gate
-dc isweep 0 10u 0.05u
+dc isweep 0 10u 0.5u
 let swing = v(out_s)[0] - v(out_s)
 let swing_peak = swing[length(swing) - 1]
 let swing_half = swing_peak / 2

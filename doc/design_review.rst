@@ -2,9 +2,11 @@ Design review findings
 ======================
 
 The plan was reviewed before design work by reading and hand calculation, and a second
-reading added three cases (S1 to S3). Each finding is listed with the run or test that covers
-it and where it stands in this first cut. A status of *open* means the case is still on the pending
-list with its measured figure. Every figure here is from schematic runs of the named bench.
+reading added three cases (S1 to S3). The first cut was then read as netlists and waveforms,
+and one more reading of the revised plan added C1 to C13. Each finding is listed with the run or
+test that covers it and where it stands. A status of *open* means the case is still on the pending
+list with its measured figure. Figures are from schematic runs of the named bench, with the
+limiter, trim DAC and StrongARM taken from their extracted layouts where the status says so.
 
 .. list-table::
    :header-rows: 1
@@ -82,12 +84,13 @@ list with its measured figure. Every figure here is from schematic runs of the n
        first decisions
      - minor
      - Start-up limit 0.5 us, 100 ns ramp added
-     - startup at 100n and 100u, -40 and 125 C. Open: the loop does not wind up, but the swing settles 12 to 20% high, so agc_settle misses at every corner. There is no separate clamp on the gate; its travel is limited by the integrator's slew only1
+     - startup at 100n and 100u, -40 and 125 C (row startup). Fixed: 0.17 us at worst
    * - R12
      - CPU budget of the whole run
      - minor
      - Budget rebuilt, CPU time of each bench recorded
-     - the note "CPU time of the benches". Open: the loop does not wind up, but the swing settles 12 to 20% high, so agc_settle misses at every corner. There is no separate clamp on the gate; its travel is limited by the integrator's slew only2
+     - the note "CPU time of the benches" and the CI wall time printed by .ci/run. Open: the
+       extracted trim DAC roughly doubled the CPU time of every whole-channel run (C13)
    * - S1
      - The FSM has no power-on reset; flip-flops wake in random states, cal_done could be high
        before en, and an en synchroniser waking at 1 could miss the rising edge
@@ -109,4 +112,101 @@ list with its measured figure. Every figure here is from schematic runs of the n
      - blocks pwd_10u
      - Once the limiter, trim DAC and StrongARM are drawn, the channel, ripple and threshold
        decks take their extracted netlists and fail if one is missing
-     - Not built yet: the layouts are on the pending list with this rule
+     - Fixed: signoff/taurx.toml gives the three cells their layout keys, so every bench that
+       instantiates them simulates the extracted netlist, and a missing GDS leaves its rows
+       unmeasured
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by, status
+   * - C1
+     - 2 k LSB against Vsw was 0.88 at tt and 0.80 at ss_cold, because Vsw and Rt were resistors
+       of other sizes with another share of head resistance, fed through other mirrors
+     - blocks threshold_error, pwd_10u, ripple
+     - Vsw from four of Rt's unit resistors and 80 of the trim DAC's units off its own diode; DAC
+       units moved to 0.35 to 0.45 V of drain behind wider cascodes so every group sees the same
+       drain voltage
+     - swing_ratio at every corner (stretch row budget_ratio). Fixed: within 0.1% at every
+       corner, schematic (note "Threshold code against the regulated swing")
+   * - C2
+     - The true detector's hold sat 5 to 7 mV above the pulse minimum while the replica sat on
+       its level, because its OTA slews from a rail at every pulse
+     - blocks agc_settle, threshold_error
+     - Both detectors held in the same state between pulses. A subthreshold clamp on the sink
+       gate, boost paths and a keep-off on the fast release were tried
+     - detector at every corner (stretch rows budget_detector_single, _pulse, _long). Open:
+       at tt 2.7 mV on 50 ns pulses, 14 mV on single '1's, 2.5 mV on a long run (note "True
+       detector on pulses against the replica")
+   * - C3
+     - The AGC search covered +-16 mV against about 12 mV rms of detector and preamp offset; one
+       sample railed at code 0
+     - blocks threshold_error
+     - Seven AGC bits of 0.94 mV, +-60 mV; the threshold bench prints both codes and fails a code
+       at either end
+     - threshold, 20 samples at ss_cold (project row search_codes); the run log of each sample
+       lists SA2's reading at every decision
+   * - C4
+     - The integrator's offset is outside the search, which left about 5 mV at the detectors
+     - blocks threshold_error, agc_settle
+     - First-stage pair cascoded so its source-drain voltage does not change between cal and
+       operation; integrator mirrors at L 6. The integrator is still outside the search
+     - swing_ratio at every corner (stretch row budget_loop_residual). Open: 1.65 mV at tt
+       against 0.3 (note "AGC loop residual after the search")
+   * - C5
+     - make sim exits on a missed row and never draws its plot
+     - first command fails
+     - The plot is drawn whatever the rows say; make fails only when the run left no record
+     - make sim. Fixed
+   * - C6
+     - The first light triangle of the threshold bench did not cross for 8 of 20 samples
+     - a reported figure missing
+     - The triangle before calibration goes to 40 uA, so it crosses at any AGC state
+     - threshold, 20 samples (stretch row threshold_untrimmed)
+   * - C7
+     - The loops bench fed the TIA pair and AGC from ideal 20 uA sources and a limiter estimate
+     - breaks the no-ideal-source rule
+     - The bench runs the whole channel with its logic pins at DC, as the noise bench does
+     - loops at every corner. Fixed in the bench; the rows it holds are open
+   * - C8
+     - Two cells of this table held pasted text of another row
+     - wrong record
+     - Rewritten
+     - reading this table. Fixed
+   * - C9
+     - The Vsw current and resistor were seen by no search and came from separate mirror chains
+     - blocks threshold_error, threshold_yield
+     - Vsw is 80 units of the DAC's own array, its resistor four of Rt's units
+     - threshold, 20 samples; the yield bench is not built yet
+   * - C10
+     - The detector catches the TIA's overshoot, so the threshold sits past the flat '1' level's
+       midpoint
+     - blocks threshold_error
+     - None yet. The TIA still overshoots about 8% at 10 uA
+     - detector at every corner (stretch row budget_overshoot_gap). Open: 3.6 mV at the
+       threshold at tt against 0.05
+   * - C11
+     - A static half-LSB shift moves the null and the found code together
+     - costs a third of the limit
+     - Half a step toward the lower code in both DACs, on only while cal is high
+     - threshold, 20 samples, the mean of error_mv
+   * - C12
+     - The plan's own budget left 1.5 sigma for the threshold row
+     - blocks threshold_error, threshold_yield
+     - Budget rebuilt to 0.25 mV fixed and 0.25 mV rms, each line with a stretch row of its own
+     - the stretch rows budget_* at every corner
+   * - C13
+     - The extracted trim DAC returns hundreds of unit devices and slows every channel run
+     - CI time
+     - Units whose matching sets the threshold stay one device each (336); the diode and the
+       fixed group are drawn as 18 wide devices; 525 devices in all with 106 dummies
+     - the note "CPU time of the benches". Open: a channel run went from about 4 to about 12
+       CPU minutes, and whole-channel DC sweeps step gmin at every point

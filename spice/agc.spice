@@ -102,8 +102,10 @@ xpb pdb det_d sb sb sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=23.2 as=23.2 
 * devices keep the same source-drain voltage at any level.
 xlfa vdd det_t lfa lfa sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ follower in weak inversion, about 0.3 V below its gate, isolated p-well
 xlfb vdd det_d lfb lfb sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ matched to xlfa
-xlsa lfa ibn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.25 uA
-xlsb lfb ibn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.25 uA
+xlbp nbl pbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA, copy of the droop bias
+xlbn nbl nbl vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode in weak inversion, so the sinks below keep 0.1 V of drain at ss_cold
+xlsa lfa nbl vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 0.25 uA
+xlsb lfb nbl vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 0.25 uA
 xcsa qn lfa pda pda sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ cascode, n-well to source
 xcsb qp lfb pdb pdb sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ matched to xcsa
 xrla qn vss vss sky130_fd_pr__res_high_po w=0.5 l=70 $ 47 kOhm, output common mode near 0.4 V
@@ -118,6 +120,7 @@ Cw_qn qn vss 2f $ wire estimate
 Cw_pda pda vss 2f $ wire estimate
 Cw_pdb pdb vss 2f $ wire estimate
 Cw_lfa lfa vss 1f $ wire estimate
+Cw_nbl nbl vss 1f $ wire estimate
 Cw_lfb lfb vss 1f $ wire estimate
 
 * Vsw CURRENT

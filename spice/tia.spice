@@ -11,7 +11,7 @@ Cw_ibp ibp vss 5f $ wire estimate
 * FOLLOWER
 xfo vdd n1 out out sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=338.56 ps=338.56 $ isolated p-well, body to source, low Vgs for headroom
 xxd ixn ixn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Vx/R reference diode
-xsk out ixn vss vss sky130_fd_pr__nfet_01v8 w=88 l=0.5 nf=22 ad=25.52 as=25.52 pd=188.76 ps=188.76 $ 44x, 0.92 mA at tt, 0.42 mA left at a 500 uA peak
+xsk out ixn vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92 $ 48x, 1.0 mA at tt, so 0.3 mA is left at a 500 uA peak where Vx/R is 0.83 of tt (ss_hot)
 Cw_out out vss 10f $ wire estimate
 Cw_ixn ixn vss 5f $ wire estimate
 
@@ -35,7 +35,7 @@ Cw_vgl vgl vss 2f $ wire estimate
 xldr n1r ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=43.2 l=0.7 nf=5 ad=12.528 as=12.528 pd=89.3 ps=89.3 $ 1/10 of xld
 xinr n1r outr vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ 1/10 of xin
 xfor vdd n1r outr outr sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.74 ps=33.74 $ 1/10 of xfo
-xskr outr ixn vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 nf=2 ad=2.552 as=2.552 pd=18.76 ps=18.76 $ 1/10 of xsk
+xskr outr ixn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.5 nf=2 ad=2.784 as=2.784 pd=20.56 ps=20.56 $ 1/10 of xsk
 xcr1 n1r vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 6 pF in all, AC ground for the shunt
 xcr2 n1r vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcr3 n1r vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

@@ -6,10 +6,10 @@ import numpy as np
 
 from taurx.measure import MeasureError, crossings, post
 
-BEFORE = (0.3e-6, 1.3e-6)          # first light triangle, channel in reset
-AFTER = (4.1e-6, 5.1e-6)           # second triangle, calibrated
-DARK = (3.95e-6, 4.1e-6)
-SQUARE = (5.2e-6, 6.5e-6)
+BEFORE = (1.3e-6, 1.8e-6)          # first light triangle, channel in reset
+AFTER = (4.6e-6, 5.6e-6)           # second triangle, calibrated
+DARK = (4.5e-6, 4.6e-6)
+SQUARE = (5.7e-6, 7.0e-6)
 SQUARE_PERIOD = 100e-9
 SQUARE_HIGH = (10e-9, 50e-9)       # inside each period, where the '1' level is flat
 

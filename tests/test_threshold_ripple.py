@@ -22,7 +22,7 @@ def code_columns(time, names, code):
 
 
 def threshold_record(before_mv=-30.0, after_mv=-41.0, delay=5 * NS, agc=70, trim=150):
-    time = np.arange(0, 6.5e-6, 0.2 * NS)
+    time = np.arange(0, 7.0e-6, 0.2 * NS)
     depth = 0.1 * (triangle(time, BEFORE, 1) + triangle(time, AFTER, 1))
     square = (time >= SQUARE[0]) & (((time - SQUARE[0]) % 100e-9) < 50e-9)
     signal = -np.where(square, 0.08, depth)

@@ -1,6 +1,6 @@
 # taurx
 
-taurx is the optical input channel of an isolated gate driver on SKY130. It takes 10 to 500 uA of photocurrent at 80 Mbit/s from a 2 pF photodiode and gives a CMOS data edge on `out`. A shunt-feedback TIA with automatic gain control holds the output swing near 80 mV over the whole input range: a MOS device across the poly feedback resistor, driven by an active minimum detector and a slow OTA integrator, lowers the transimpedance as the light grows. A matched dummy TIA, loaded with a MIM capacitor equal to the photodiode and sharing the AGC gate, gives the pseudo-differential reference. A limiting chain with a trim DAC on its input, a differential-to-CMOS converter and two StrongARM comparators complete the channel. At every enable a calibration FSM nulls the AGC and chain offsets by two SAR searches at dark and then sets the threshold at half the regulated swing.
+taurx is the optical input channel of an isolated gate driver on SKY130. It takes 10 to 500 uA of photocurrent at 80 Mbit/s from a 2 pF photodiode and gives a CMOS data edge on `out`. A shunt-feedback TIA with automatic gain control holds the output swing near Vsw (59 to 75 mV over the corners) over the whole input range: a MOS device across the poly feedback resistor, driven by an active minimum detector and a slow OTA integrator, lowers the transimpedance as the light grows. A matched dummy TIA, loaded with a MIM capacitor equal to the photodiode and sharing the AGC gate, gives the pseudo-differential reference. A limiting chain with a trim DAC on its input, a differential-to-CMOS converter and two StrongARM comparators complete the channel. At every enable a calibration FSM nulls the AGC and chain offsets by two SAR searches at dark and then sets the threshold at half the regulated swing. Vsw is 80 units of the trim DAC's own array through four of the limiter's Rt unit resistors, so the threshold code of 80 tracks it over the corners.
 
 The circuits are hand-written SPICE on the kit's 1.8 V devices, res_high_po and cap_mim_m3_1, simulated in ngspice. The calibration logic is SystemVerilog, run in the channel benches through ngspice's d_cosim with Icarus.
 
@@ -8,41 +8,62 @@ The circuits are hand-written SPICE on the kit's 1.8 V devices, res_high_po and 
             vdd                          trim[7:0]
              |                               |
    pd ---+--[TIA true ]--tia_out--+--[ limiter: Rt network, 5 stages ]--lim_p/n--[D2C]--out
-         |   ^ AGC gate           |   ^ trim DAC                          |        ^ cal_done
+         |   ^ AGC gate           |   ^ trim DAC (also sinks isw)         |        ^ cal_done
          |   |                    |                                     [SA1]--sa_out[0]
    Cd ---+--[TIA dummy]--dum_out--+--(limiter other input)                ^ sa_clk
   2 pF       ^                    |                                       |
   to vdd     +--[AGC: minimum detector on tia_out, replica on dum_out,   [cal FSM, clk 10 MHz, en]
-                 Vsw and 6-bit trim, preamp, integrator]--[SA2]--sa_out[1]
+                 Vsw from isw, 7-bit trim, preamp, integrator]--[SA2]--sa_out[1]
                  ^ cal (minimum gain during both searches)
 ```
 
 ## Results
 
-All figures are from schematic simulations in ngspice (no layout is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). They were taken with `signoff sim` on the benches named, and the threshold figure from the 20 samples of the first CI run, which repeated every other figure here. Each CI run writes its table to build/signoff/taurx/spec/table.md.
+The tables below are from one sign-off run of commit 8d7ad64 on this machine (8 cores), unless a row says otherwise. Everything is schematic simulation in ngspice, with the limiter, trim DAC and StrongARM taken from their extracted layouts (Magic, capacitance only). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). Each CI run writes its own table to build/signoff/taurx/spec/table.md, and what is open is listed with its figure in signoff/pending.
 
 | row | limit | figure, worst over the corners | bench | status |
 |---|---|---|---|---|
 | PRBS-7 bit errors at 10 and 500 uA, after calibration | 0 | 0 at every corner | channel | met |
-| pulse-width distortion at 10 uA | within 1.5 ns | +0.60 to +1.59 ns (1.59 at ss_hot) | channel | missed at ss_hot; extracted core not built |
-| pulse-width distortion at 500 uA | within 1.5 ns | +0.57 to +1.47 ns | channel | met |
-| AGC settled within 5% of its own Vsw | 1 us | not settled: the swing holds 12 to 20% high | channel | missed |
-| calibration time after en | 3 us | 2.45 us | channel | met |
-| supply current, tt | 8 mA | 5.02 mA at 10 uA | channel | met |
+| pulse-width distortion at 10 uA | within 1.5 ns | -3.24 to +2.06 ns at ss_hot; within +0.01 to +0.49 ns elsewhere | channel | missed at ss_hot |
+| pulse-width distortion at 500 uA | within 1.5 ns | -0.33 to +0.78 ns | channel | met |
+| AGC settled within 5% of its own Vsw | 1 us | not settled in the 2.7 us record | channel | missed |
+| calibration time after en | 3 us | 2.55 us | channel | met |
+| supply current, tt | 8 mA | 5.08 mA at 10 uA | channel | met |
 | out edges between en and the first light | 0 | 0 | channel | met |
-| threshold error after calibration, ss_cold | within 1 mV | 7.5 to 18.6 mV over 20 samples | threshold | missed |
+| threshold error after calibration, ss_cold | within 1 mV | -3.97 to +8.16 mV over the first 8 of 20 samples | threshold | missed |
 | input noise, 1 kHz to 200 MHz | 0.15 uA rms | 0.060 uA rms (stretch 0.08 met) | noise | met |
-| PWD added by 100 mV, 1 MHz ripple | 1 ns | 1.39 ns at ss_hot, 0.70 to 1.00 elsewhere | ripple | missed at ss_hot |
-| TIA overshoot, loop closed | 15% | 25.7% at ss_cold, 100 uA | loops | missed |
-| AGC control overshoot after +-20% steps | 20% | 36.6% at ss_hot, 500 uA | loops | missed |
+| PWD added by 100 mV, 1 MHz ripple | 1 ns | no figure: the runs hit their time limit | ripple | missed (first cut 1.39 ns at ss_hot) |
+| TIA and AGC overshoot | 15%, 20% | no figure: the runs hit their time limit | loops | missed (first cut 25.7% and 36.6%) |
 | bias settled after the supply ramp | 0.5 us | 0.17 us | startup | met |
 | calibration FSM bench and reset test | 0 failures, 0 unknowns | 0, 0 | cal_logic (Icarus) | met |
-| FSM through the stock flow | 0 violations, slack 0 ns or more | 0, +0.13 ns (hold) | cal_flow | met |
 | threshold yield and model agreement | 98%, 0.4 ns | model not built yet | | pending |
 
-Block figures, also schematic: limiter gain 40.5 to 55.4 dB and bandwidth 255 to 342 MHz, raw offset 2.6 mV rms (20 samples, ss_cold); trim DAC LSB 0.50 mV and DNL 0.08 LSB or less; StrongARM offset 2.0 mV rms and decision 1.22 ns or less; converter offset 3.8 mV rms and skew within 0.18 ns; Vx 0.493 to 0.511 V; half swing at 0.45 to 0.50 of the peak current at 10 uA; follower current 296 uA at ss_hot and 390 uA or more elsewhere at 500 uA, so that row misses at ss_hot. The block figures come from the block benches (limiter, trim_dac, strongarm, d2c, bias_levels, tia_dc), which feed their blocks through a source resistance of the driving stage; tia_dc, noise and headroom_tia run the whole channel with its logic pins at DC. What is still open, with its figure and reason, is listed in signoff/pending.
+The threshold budget is split into lines, each with a bench of its own at every corner and a stretch row (budget_*):
+
+| line | budget | figure | bench |
+|---|---|---|---|
+| 2 k LSB against Vsw, less one | 0.25% | within 0.1% at every corner | swing_ratio |
+| regulated swing less Vsw after the AGC search, DC | 0.3 mV | 1.65 mV at tt | swing_ratio |
+| true detector against the replica: single '1', 50 ns pulse, long run | 0.2 mV | 14.2, 2.7 and 2.5 mV at tt | detector |
+| caught overshoot against the flat '1' level, at the threshold | 0.05 mV | 3.6 mV at tt | detector |
+
+The swing_ratio and detector figures are from single runs at tt (`signoff sim signoff/taurx.toml swing_ratio --corner tt`, and the same for detector) on the work tree that followed 8d7ad64.
+
+The drawn blocks have their own configurations, each with one row on the block alone, and each ended in SIGNOFF PASS (zero DRC errors in KLayout and Magic, LVS match, row met on the extracted netlist):
+
+| block | row | figure on the extracted netlist | area |
+|---|---|---|---|
+| limiter | gain 40 dB or more | 40.14 dB at ss_hot, 43.2 dB at tt | 4869 um2 |
+| trim DAC | DNL 0.25 LSB or less | 0.0031 LSB at worst | 53861 um2 |
+| StrongARM | offset 6 mV rms or less, 20 samples at ss_cold | 3.82 mV rms | 439 um2 |
+
+Block figures from the channel configuration's own rows: limiter bandwidth 215 MHz at ss_cold and 200 MHz at ss_hot on the extracted limiter (missed, 250 MHz asked), limiter tails 140 mV of margin and raw offset 3.0 mV rms at ss_cold, follower current 368 uA at ss_hot with 500 uA into pd, TIA headroom 17 mV at ss_cold and 1.57 V. The corner crossings and what misses there are in the note "Corner crossings".
 
 ![Whole channel at tt, 10 uA](doc/channel_tt_10u.png)
+
+The three layouts, drawn by layout/render.py from the built GDS:
+
+![Limiter](doc/layout_limiter.png) ![Trim DAC](doc/layout_trim_dac.png) ![StrongARM](doc/layout_strongarm.png)
 
 ## Ports
 
@@ -60,21 +81,24 @@ Block figures, also schematic: limiter gain 40.5 to 55.4 dB and bandwidth 255 to
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block (bias, tia, agc, limiter, trim_dac, strongarm, d2c) and the top, taurx.spice |
+| layout/ | one klayout.db script each for the limiter, trim DAC and StrongARM, and the PNG renderer |
 | rtl/ | the calibration FSM, its d_cosim wrapper and its self-checking bench |
 | benches/ | ngspice testbenches, one per figure group |
 | taurx/ | Python measurement code for the benches, the light pattern generator and the flow report reader |
 | flow/ | the stock OpenROAD flow set-up for the FSM |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the channel's sign-off configuration with the locked limits, one configuration of kind analog for each drawn block, the corner-crossing configuration and the pending list |
 | doc/ | design review table and design notes |
 | tests/ | tests of the measurement code, planted faults |
 
 ## Use
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, the SKY130A PDK in `$PDK_ROOT`, the stock OpenROAD flow in `$FLOW_HOME`, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off tool `signoff`. Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item is on the list in signoff/pending.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen, KLayout's Python module (`$PYTHON_EXE`, or a python3 that imports klayout), the SKY130A PDK in `$PDK_ROOT`, the stock OpenROAD flow in `$FLOW_HOME`, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off tool `signoff`. Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item is on the list in signoff/pending.
 
 ```
-make sim     # whole channel at typical, 10 uA, and a plot of light, TIA outputs and out in doc/
-make test    # measurement tests, then signoff run on each configuration in signoff/, then the pending list
+make sim        # whole channel at typical, 10 uA, and a plot of light, TIA outputs and out in doc/
+make layout     # build/gds/NAME.gds for the limiter, trim DAC and StrongARM
+make test       # measurement tests, then signoff run on each configuration in signoff/, then the pending list
+make crossings  # each block's shortest bench at the corner crossings, outside CI
 ```
 
 `.ci/run` installs what the project uses and runs `make test`.

@@ -1,24 +1,18 @@
 # CPU time of the benches
 
-Each ngspice run is single-threaded. The figures below are the CPU time of one run at tt unless stated, read from the process table while six to nine runs shared the eight cores of this machine. They are rounded, and the longer ones are likely high because the cores were oversubscribed at times.
+Each ngspice run is single-threaded. Since the limiter, trim DAC and StrongARM are simulated from their extracted layouts, every whole-channel run carries about 860 devices of the drawn core (525 in the DAC, 215 in the limiter, 62 in each StrongARM) against about 240 in their schematics, and the CPU time of those runs roughly tripled.
 
-| bench | runs in a sign-off | CPU per run | note |
+| bench | runs in a sign-off | CPU per run | how it was read |
 |---|---|---|---|
-| channel | 8 (2 levels at 4 corners) | about 7 min at tt with the trapezoidal rule, 11 min at ff_cold with Gear | 5.9 us of simulated time |
-| ripple | 4 | about 12 min | 7.45 us |
-| threshold | 20 samples at ss_cold | about 6 min | 6.5 us |
-| loops | 12 | 2.3 to 2.5 min | |
-| tia_dc | 4 | about 3 min | whole channel at DC, then a sweep of a TIA copy |
-| strongarm | 4, and 20 samples at ss_cold | 16 s | |
-| limiter | 4, 2 at ss_cold for the headroom, 20 samples at ss_cold | 6 to 9 s | |
-| trim_dac | 4 | 7 to 11 s | |
-| d2c | 4, and 20 samples at ss_cold | 5 to 6 s | |
-| startup | 16 | 2 to 4 s | |
-| noise, headroom_tia | 4, 2 | 3 s, under 1 min | whole channel at DC |
-| bias_levels | 4 | 1 s | |
-| cal_logic | 1 | under 1 s | Icarus |
-| cal_flow | 1 | about 2.5 min | stock OpenROAD flow |
+| channel | 8 | about 13 min at tt | process table of the run of 8d7ad64, the machine shared |
+| threshold | 20 samples at ss_cold | 5 min (298 s) at a 1 ns step | /usr/bin/time on a copy of sample 1 |
+| ripple | 4 | over 40 min of wall time on a shared machine at a 0.1 ns step | time-out in the run of 8d7ad64 |
+| loops | 12 | over 30 min of wall time on a shared machine at a 50 ps step; now at 0.25 ns | time-out in the run of 8d7ad64 |
+| detector | 4 | 134 s for 0.8 us at a 0.1 ns step; the bench runs 3.5 us at 0.5 ns | /usr/bin/time on a shortened copy |
+| tia_dc | 4 | over 30 min of wall time with 0.05 uA sweep steps; a few minutes with 0.5 uA steps | time-out, then the crossing runs |
+| swing_ratio, noise, headroom_tia | 4, 4, 2 | about 1 to 2 min | |
+| limiter, trim_dac, strongarm, d2c, startup, bias_levels | | seconds to half a minute; trim_dac at ff_cold about 2.5 min, because every code steps gmin | helpers' runs |
 
-Before the trim DAC's units became fingers of shared devices, one channel run took 11.7 CPU minutes at tt with the trapezoidal rule, against about 7 now. The threshold bench, with its 20 samples, is the largest share of a sign-off.
+The same 0.8 us copy of the detector bench took 109 s with KLU instead of the default sparse solver, 19% less. That is not used, because it would change the solver under every row at once for a small gain.
 
-The first whole CI run (`.ci/run` on a clean clone, this machine, 8 cores) took 979 s of wall time, of which the spec check took 970 s. That run had tia_dc, noise and headroom_tia on the TIA pair alone, which took seconds. The second run, with those benches on the whole channel, took 1170 s, of which the spec check took 1162 s. A machine with 2 cores has not been measured. Scaled by the cores it would need a little over an hour, inside the 120 minutes that CI allows.
+Before the drawn core, one channel run took about 4 CPU minutes at tt with the schematic DAC (11.7 before its units became fingers of shared devices), and the whole CI took 979 to 1170 s of wall time on 8 cores.

@@ -17,7 +17,7 @@ Open. The row limiter_bandwidth in signoff/taurx.toml is not met on the extracte
 - shorter output lines and drain straps that do not cross the source columns;
 - more current in the later stages, or smaller bleeds, at the cost of the gain margin at ss_hot (0.14 dB on the block bench).
 
-benches/limiter.sp also reads vds and vdsat of the tails through @m probes, which do not exist in an extracted netlist, so it can't run on it as written.
+benches/limiter.sp read vds and vdsat of the tails through @m probes, which do not exist in an extracted netlist. It now copies each tail and pair beside the limiter with its terminals forced to the limiter's own nets, so the margins come from the copies; at ss_cold and 1.62 V that gives 140 mV and a bandwidth of 215 MHz on the extracted limiter.
 
 ## Runs
 
