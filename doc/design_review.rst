@@ -24,25 +24,26 @@ limiter, trim DAC and StrongARM taken from their extracted layouts where the sta
      - blocks agc_settle
      - Detector with fast release while the preamp error is outside a window, clamped gate
        travel, settling judged against the sample's own Vsw
-     - channel at 500u, every corner (agc_settle_us); loops (agc_overshoot_pct). Open: the loop does not wind up, but the swing settles 12 to 20% high, so agc_settle misses at every corner. There is no separate clamp on the gate; its travel is limited by the integrator's slew only
+     - channel at 500u, every corner (agc_settle_us); loops (agc_overshoot_pct). Open: the loop does not wind up, but the swing follows the pattern by more than 5% pulse by pulse, so agc_settle misses at every corner. There is no separate clamp on the gate; its travel is limited by the integrator's slew only
    * - R2
      - TIA pair and detector offsets put the threshold beside the real midpoint by about
        1.5 mV rms, hidden by a threshold error taken against the dummy
      - blocks threshold_error
      - 6-bit AGC search at dark with Vsw off through SA2, error_mv taken against the sample's
        own dark and '1' levels
-     - threshold bench, 20 samples at ss_cold, prints dark_offset_mv beside error_mv. Open: the AGC search runs, but error_mv is 7.5 to 18.6 mV over the 20 samples
+     - threshold bench, 20 samples at ss_cold, prints dark_offset_mv beside error_mv. Open: the AGC search runs with seven bits, and error_mv is -3.97 to +8.16 mV over the first 8 of 20 samples (first cut +7.5 to +18.6)
    * - R3
      - A passive minimum detector shifts with duty cycle by n Vt ln 2 against its always-on
        replica, so the swing settles 10 to 15% high
      - blocks pwd_10u
      - Active detector whose shift does not depend on duty cycle
-     - channel at 10u prints swing_mv beside pwd_ns. Partly fixed: the detector is active, but the swing is 90 to 96 mV against an own Vsw of 78 to 83 mV
+     - channel at 10u prints swing_mv beside pwd_ns. Partly fixed: the detector is active and the swing sits 1 to 15% above its own Vsw, but the true detector still misses single '1's (C2)
    * - R4
      - Q of the shunt TIA rises as the AGC lowers Rt, overshoot 14 to 39%
      - blocks tia_stability
      - AGC device across the gain-stage load on the same control
-     - loops at 10u, 100u and 500u, every corner. Open: met at tt, 25.7% at ss_cold and 100 uA
+     - loops at 10u, 100u and 500u, every corner, now on the whole channel. Open: 20.2% at
+       ss_hot and 10 uA, under 15% at the other eleven points
    * - R5
      - At 10 uA the wide AGC device is below threshold, half swing falls at 0.3 of the peak
        current and every '1' widens by 1 to 1.4 ns
@@ -54,25 +55,25 @@ limiter, trim DAC and StrongARM taken from their extracted layouts where the sta
        '1'
      - blocks function at ss_cold
      - Follower sinks from Vx over res_high_po, 0.3 mA kept at the 500 uA peak at ss_cold
-     - tia_dc prints follower_ua at 500 uA (project row follower_current). Open: 390 uA at ss_cold, but 296 uA at ss_hot, just under the 300 uA that the project row asks at every corner
+     - tia_dc prints follower_ua at 500 uA (project row follower_current). Fixed: the sink is 48 times Vx/R, 368 uA at ss_hot; 250 uA at one corner crossing (fast devices, high passives, 125 C), listed as pending
    * - R7
      - Real ss_cold levels leave the TIA load and AGC devices little headroom at the ripple
        trough
      - costs most of a margin
      - Levels redone from the kit, checked by .op at 1.62 and 1.57 V
-     - headroom_tia at ss_cold, 1.62 and 1.57 V (project row tia_headroom). Fixed: 63 mV of margin at ss_cold and 1.57 V, in the whole channel
+     - headroom_tia at ss_cold, 1.62 and 1.57 V (project row tia_headroom). Fixed: 17 mV of margin at ss_cold and 1.57 V, in the whole channel, worst device the integrator's PMOS output
    * - R8
      - Limiter stages with plain diode loads sit near 0.65 V and leave the tails in triode at
        the ripple trough
      - costs most of a margin
      - res_high_po bleed beside each diode load, n-wells to source
-     - limiter bench prints tail_margin_mv (project row limiter_tails). Fixed: 131 mV of margin at ss_cold and 1.57 V
+     - limiter bench prints tail_margin_mv (project row limiter_tails). Fixed: 140 mV at ss_cold and 1.62 V on the extracted limiter; a pair leaves saturation with fast devices at 125 C (corner crossings)
    * - R9
      - SA1 offset over the chain gain is larger than budgeted, and the D2C decides in
        operation
      - costs most of a margin
      - SA and D2C offsets 6 mV rms or less, chain gain 40 dB or more
-     - strongarm and d2c offset rows, limiter gain row. Fixed on nominal and mismatch runs: SA 2.0 mV rms, converter 3.8 mV rms, gain 40.5 dB or more
+     - strongarm and d2c offset rows, limiter gain row. Fixed on nominal and mismatch runs: SA 3.8 mV rms on its extracted layout, converter 3.8 mV rms, gain 40.1 dB or more on the extracted limiter
    * - R10
      - A DAC segment one unit short is passed by the yield row with about 94% chance
      - blocks the faults check
@@ -175,7 +176,8 @@ Review of the first cut
      - The loops bench fed the TIA pair and AGC from ideal 20 uA sources and a limiter estimate
      - breaks the no-ideal-source rule
      - The bench runs the whole channel with its logic pins at DC, as the noise bench does
-     - loops at every corner. Fixed in the bench; the rows it holds are open
+     - loops at every corner. Fixed in the bench; the rows it holds are open, 20.2% TIA
+       overshoot at ss_hot and 10 uA and AGC overshoot missed at 11 of 12 points
    * - C8
      - Two cells of this table held pasted text of another row
      - wrong record

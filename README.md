@@ -19,7 +19,7 @@ The circuits are hand-written SPICE on the kit's 1.8 V devices, res_high_po and 
 
 ## Results
 
-The tables below are from one sign-off run of commit 8d7ad64 on this machine (8 cores), unless a row says otherwise. Everything is schematic simulation in ngspice, with the limiter, trim DAC and StrongARM taken from their extracted layouts (Magic, capacitance only). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). Each CI run writes its own table to build/signoff/taurx/spec/table.md, and what is open is listed with its figure in signoff/pending.
+The channel figures below are from one sign-off run of commit 8d7ad64 on this machine (8 cores); the loops, ripple, threshold and block figures are from `signoff sim` runs of the benches named, on the work tree that followed it, as each row or note says. Everything is schematic simulation in ngspice, with the limiter, trim DAC and StrongARM taken from their extracted layouts (Magic, capacitance only). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). Each CI run writes its own table to build/signoff/taurx/spec/table.md, and what is open is listed with its figure in signoff/pending.
 
 | row | limit | figure, worst over the corners | bench | status |
 |---|---|---|---|---|
@@ -30,10 +30,11 @@ The tables below are from one sign-off run of commit 8d7ad64 on this machine (8 
 | calibration time after en | 3 us | 2.55 us | channel | met |
 | supply current, tt | 8 mA | 5.08 mA at 10 uA | channel | met |
 | out edges between en and the first light | 0 | 0 | channel | met |
-| threshold error after calibration, ss_cold | within 1 mV | -3.97 to +8.16 mV over the first 8 of 20 samples | threshold | missed |
+| threshold error after calibration, ss_cold | within 1 mV | -3.97 to +8.16 mV over the first 8 of 20 samples (first cut +7.5 to +18.6) | threshold | missed |
 | input noise, 1 kHz to 200 MHz | 0.15 uA rms | 0.060 uA rms (stretch 0.08 met) | noise | met |
-| PWD added by 100 mV, 1 MHz ripple | 1 ns | no figure: the runs hit their time limit | ripple | missed (first cut 1.39 ns at ss_hot) |
-| TIA and AGC overshoot | 15%, 20% | no figure: the runs hit their time limit | loops | missed (first cut 25.7% and 36.6%) |
+| PWD added by 100 mV, 1 MHz ripple | 1 ns | 6.26 ns at ss_hot (the only corner run since the drawn core went in) | ripple | missed |
+| TIA overshoot, loop closed | 15% | 20.2% at ss_hot, 10 uA; 14.7% at ss_cold, 10 uA; under 10% elsewhere | loops | missed |
+| AGC control overshoot after +-20% steps | 20% | 295% at ss_cold, 100 uA; met only at ss_cold, 10 uA | loops | missed |
 | bias settled after the supply ramp | 0.5 us | 0.17 us | startup | met |
 | calibration FSM bench and reset test | 0 failures, 0 unknowns | 0, 0 | cal_logic (Icarus) | met |
 | threshold yield and model agreement | 98%, 0.4 ns | model not built yet | | pending |
