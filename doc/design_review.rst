@@ -37,7 +37,7 @@ limiter, trim DAC and StrongARM taken from their extracted layouts where the sta
        replica, so the swing settles 10 to 15% high
      - blocks pwd_10u
      - Active detector whose shift does not depend on duty cycle
-     - channel at 10u prints swing_mv beside pwd_ns. Partly fixed: the detector is active and the swing sits 1 to 15% above its own Vsw, but the true detector still misses single '1's (C2)
+     - channel at 10u prints swing_mv beside pwd_ns. Partly fixed: the detector is active, but the swing sits between 7% below and 17% above its own Vsw over the corners (channel, 8d7ad64), and the true detector still misses single '1's (C2)
    * - R4
      - Q of the shunt TIA rises as the AGC lowers Rt, overshoot 14 to 39%
      - blocks tia_stability
