@@ -31,7 +31,7 @@ limiter, trim DAC and StrongARM taken from their extracted layouts where the sta
      - blocks threshold_error
      - 6-bit AGC search at dark with Vsw off through SA2, error_mv taken against the sample's
        own dark and '1' levels
-     - threshold bench, 20 samples at ss_cold, prints dark_offset_mv beside error_mv. Open: the AGC search runs with seven bits, and error_mv is -3.97 to +8.16 mV over the first 8 of 20 samples (first cut +7.5 to +18.6)
+     - threshold bench, 20 samples at ss_cold, prints dark_offset_mv beside error_mv. Open: the AGC search runs with seven bits, and error_mv is -3.28 to +6.77 mV over the 20 samples of the CI run of ec3ad50 (first cut +7.5 to +18.6)
    * - R3
      - A passive minimum detector shifts with duty cycle by n Vt ln 2 against its always-on
        replica, so the swing settles 10 to 15% high
@@ -136,8 +136,8 @@ Review of the first cut
      - Vsw from four of Rt's unit resistors and 80 of the trim DAC's units off its own diode; DAC
        units moved to 0.35 to 0.45 V of drain behind wider cascodes so every group sees the same
        drain voltage
-     - swing_ratio at every corner (stretch row budget_ratio). Fixed: within 0.1% at every
-       corner, schematic (note "Threshold code against the regulated swing")
+     - swing_ratio at every corner (stretch row budget_ratio). Fixed: -0.14 to +0.12%, CI run
+       of ec3ad50 (note "Threshold code against the regulated swing")
    * - C2
      - The true detector's hold sat 5 to 7 mV above the pulse minimum while the replica sat on
        its level, because its OTA slews from a rail at every pulse
@@ -145,23 +145,24 @@ Review of the first cut
      - Both detectors held in the same state between pulses. A subthreshold clamp on the sink
        gate, boost paths and a keep-off on the fast release were tried
      - detector at every corner (stretch rows budget_detector_single, _pulse, _long). Open:
-       at tt 2.7 mV on 50 ns pulses, 14 mV on single '1's, 2.5 mV on a long run (note "True
-       detector on pulses against the replica")
+       up to 25.6 mV on 50 ns pulses, -37.3 mV on single '1's and 5.3 mV on a long run, all at
+       ss_hot, CI run of ec3ad50 (note "True detector on pulses against the replica")
    * - C3
      - The AGC search covered +-16 mV against about 12 mV rms of detector and preamp offset; one
        sample railed at code 0
      - blocks threshold_error
      - Seven AGC bits of 0.94 mV, +-60 mV; the threshold bench prints both codes and fails a code
        at either end
-     - threshold, 20 samples at ss_cold (project row search_codes); the run log of each sample
-       lists SA2's reading at every decision
+     - threshold, 20 samples at ss_cold (project row search_codes). Fixed: both codes at least 15
+       from an end in the CI run of ec3ad50; the post log of each sample lists SA2's reading at
+       every decision
    * - C4
      - The integrator's offset is outside the search, which left about 5 mV at the detectors
      - blocks threshold_error, agc_settle
      - First-stage pair cascoded so its source-drain voltage does not change between cal and
        operation; integrator mirrors at L 6. The integrator is still outside the search
-     - swing_ratio at every corner (stretch row budget_loop_residual). Open: 1.65 mV at tt
-       against 0.3 (note "AGC loop residual after the search")
+     - swing_ratio at every corner (stretch row budget_loop_residual). Open: 0.34 to 1.16 mV
+       against 0.3, CI run of ec3ad50 (note "AGC loop residual after the search")
    * - C5
      - make sim exits on a missed row and never draws its plot
      - first command fails
@@ -171,7 +172,8 @@ Review of the first cut
      - The first light triangle of the threshold bench did not cross for 8 of 20 samples
      - a reported figure missing
      - The triangle before calibration goes to 40 uA, so it crosses at any AGC state
-     - threshold, 20 samples (stretch row threshold_untrimmed)
+     - threshold, 20 samples (stretch row threshold_untrimmed). Fixed: -10.5 to +6.8 mV, every
+       sample measured, CI run of ec3ad50
    * - C7
      - The loops bench fed the TIA pair and AGC from ideal 20 uA sources and a limiter estimate
      - breaks the no-ideal-source rule
@@ -193,8 +195,8 @@ Review of the first cut
        midpoint
      - blocks threshold_error
      - None yet. The TIA still overshoots about 8% at 10 uA
-     - detector at every corner (stretch row budget_overshoot_gap). Open: 3.6 mV at the
-       threshold at tt against 0.05
+     - detector at every corner (stretch row budget_overshoot_gap). Open: 0.68 to 5.19 mV at
+       the threshold against 0.05, CI run of ec3ad50
    * - C11
      - A static half-LSB shift moves the null and the found code together
      - costs a third of the limit
@@ -210,5 +212,5 @@ Review of the first cut
      - CI time
      - Units whose matching sets the threshold stay one device each (336); the diode and the
        fixed group are drawn as 18 wide devices; 525 devices in all with 106 dummies
-     - the note "CPU time of the benches". Open: a channel run went from about 4 to about 12
-       CPU minutes, and whole-channel DC sweeps step gmin at every point
+     - the note "CPU time of the benches". Open: a channel run went from about 4 to about 13
+       CPU minutes, whole-channel DC sweeps step gmin at every point, and CI takes about 85 minutes

@@ -19,46 +19,47 @@ The circuits are hand-written SPICE on the kit's 1.8 V devices, res_high_po and 
 
 ## Results
 
-The channel figures below are from one sign-off run of commit 8d7ad64 on this machine (8 cores); the loops, ripple, threshold and block figures are from `signoff sim` runs of the benches named, on the work tree that followed it, as each row or note says. Everything is schematic simulation in ngspice, with the limiter, trim DAC and StrongARM taken from their extracted layouts (Magic, capacitance only). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). Each CI run writes its own table to build/signoff/taurx/spec/table.md, and what is open is listed with its figure in signoff/pending.
+All figures below are from the clean-clone CI run of commit ec3ad50 on this machine (8 cores, 5125 s of wall time for the whole of .ci/run), which ended in SIGNOFF OPEN with every failing item on the pending list. Everything is schematic simulation in ngspice, with the limiter, trim DAC and StrongARM taken from their extracted layouts (Magic, capacitance only). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). Each CI run writes its own table to build/signoff/taurx/spec/table.md, and what is open is listed with its figure in signoff/pending.
 
 | row | limit | figure, worst over the corners | bench | status |
 |---|---|---|---|---|
 | PRBS-7 bit errors at 10 and 500 uA, after calibration | 0 | 0 at every corner | channel | met |
-| pulse-width distortion at 10 uA | within 1.5 ns | -3.24 to +2.06 ns at ss_hot; within +0.01 to +0.49 ns elsewhere | channel | missed at ss_hot |
-| pulse-width distortion at 500 uA | within 1.5 ns | -0.33 to +0.78 ns | channel | met |
+| pulse-width distortion at 10 uA | within 1.5 ns | -3.70 to +2.06 ns at ss_hot; -0.02 to +0.52 ns elsewhere | channel | missed at ss_hot |
+| pulse-width distortion at 500 uA | within 1.5 ns | -0.41 to +0.75 ns | channel | met |
 | AGC settled within 5% of its own Vsw | 1 us | not settled in the 2.7 us record | channel | missed |
 | calibration time after en | 3 us | 2.55 us | channel | met |
-| supply current, tt | 8 mA | 5.08 mA at 10 uA | channel | met |
+| supply current, tt | 8 mA | 5.27 mA at 10 uA | channel | met |
 | out edges between en and the first light | 0 | 0 | channel | met |
-| threshold error after calibration, ss_cold | within 1 mV | -3.97 to +8.16 mV over the first 8 of 20 samples (first cut +7.5 to +18.6) | threshold | missed |
+| threshold error after calibration, ss_cold | within 1 mV | -3.28 to +6.77 mV over 20 samples (first cut +7.5 to +18.6); before trim -10.5 to +6.8 mV | threshold | missed |
 | input noise, 1 kHz to 200 MHz | 0.15 uA rms | 0.060 uA rms (stretch 0.08 met) | noise | met |
-| PWD added by 100 mV, 1 MHz ripple | 1 ns | 6.26 ns at ss_hot (the only corner run since the drawn core went in) | ripple | missed |
-| TIA overshoot, loop closed | 15% | 20.2% at ss_hot, 10 uA; 14.7% at ss_cold, 10 uA; under 10% elsewhere | loops | missed |
+| PWD added by 100 mV, 1 MHz ripple | 1 ns | 6.26 ns at ss_hot; 0.29 ns or more elsewhere | ripple | missed |
+| TIA overshoot, loop closed | 15% | 20.2% at ss_hot, 10 uA | loops | missed |
 | AGC control overshoot after +-20% steps | 20% | 295% at ss_cold, 100 uA; met only at ss_cold, 10 uA | loops | missed |
 | bias settled after the supply ramp | 0.5 us | 0.17 us | startup | met |
 | calibration FSM bench and reset test | 0 failures, 0 unknowns | 0, 0 | cal_logic (Icarus) | met |
+| FSM through the stock flow | 0 violations, slack 0 ns or more | 0, +0.13 ns | cal_flow | met |
 | threshold yield and model agreement | 98%, 0.4 ns | model not built yet | | pending |
 
 The threshold budget is split into lines, each with a bench of its own at every corner and a stretch row (budget_*):
 
-| line | budget | figure | bench |
+| line | budget | figure over the corners | bench |
 |---|---|---|---|
-| 2 k LSB against Vsw, less one | 0.25% | within 0.1% at every corner | swing_ratio |
-| regulated swing less Vsw after the AGC search, DC | 0.3 mV | 1.65 mV at tt | swing_ratio |
-| true detector against the replica: single '1', 50 ns pulse, long run | 0.2 mV | 14.2, 2.7 and 2.5 mV at tt | detector |
-| caught overshoot against the flat '1' level, at the threshold | 0.05 mV | 3.6 mV at tt | detector |
+| 2 k LSB against Vsw, less one | 0.25% | -0.14 to +0.12% | swing_ratio |
+| regulated swing less Vsw after the AGC search, DC | 0.3 mV | 0.34 to 1.16 mV | swing_ratio |
+| true detector against the replica on single '1's | 0.2 mV | -37.3 to +17.9 mV | detector |
+| the same on 50 ns pulses | 0.2 mV | 2.7 to 25.6 mV | detector |
+| the same on a long run | 0.2 mV | -0.23 to +5.35 mV | detector |
+| caught overshoot against the flat '1' level, at the threshold | 0.05 mV | 0.68 to 5.19 mV | detector |
 
-The swing_ratio and detector figures are from single runs at tt (`signoff sim signoff/taurx.toml swing_ratio --corner tt`, and the same for detector) on the work tree that followed 8d7ad64.
+Project rows of the same run: follower current 368 uA at ss_hot with 500 uA into pd, half swing at 0.456 of the peak current at worst, TIA headroom 17 mV at ss_cold and 1.57 V, search codes at least 15 from an end of their ranges, limiter gain 40.18 dB at ss_hot, limiter tails 97 mV at 1.57 V, limiter raw offset 3.0 mV rms, StrongARM offset 3.8 mV rms and decision 1.46 ns, converter offset 3.8 mV rms and skew within 0.17 ns, trim DAC DNL 0.003 LSB, Vx 0.493 to 0.511 V. The limiter bandwidth misses on the extracted limiter and DAC, 164 MHz at ss_hot against 250. The corner crossings and what misses there are in the note "Corner crossings".
 
-The drawn blocks have their own configurations, each with one row on the block alone, and each ended in SIGNOFF PASS (zero DRC errors in KLayout and Magic, LVS match, row met on the extracted netlist):
+The drawn blocks have their own configurations, each with one row on the block alone, and each ended in SIGNOFF PASS in the same CI run (zero DRC errors in KLayout and Magic, LVS match, row met on the extracted netlist, planted layout fault caught):
 
 | block | row | figure on the extracted netlist | area |
 |---|---|---|---|
 | limiter | gain 40 dB or more | 40.14 dB at ss_hot, 43.2 dB at tt | 4869 um2 |
 | trim DAC | DNL 0.25 LSB or less | 0.0031 LSB at worst | 53861 um2 |
 | StrongARM | offset 6 mV rms or less, 20 samples at ss_cold | 3.82 mV rms | 439 um2 |
-
-Block figures from the channel configuration's own rows: limiter bandwidth 215 MHz at ss_cold and 200 MHz at ss_hot on the extracted limiter (missed, 250 MHz asked), limiter tails 140 mV of margin and raw offset 3.0 mV rms at ss_cold, follower current 368 uA at ss_hot with 500 uA into pd, TIA headroom 17 mV at ss_cold and 1.57 V. The corner crossings and what misses there are in the note "Corner crossings".
 
 ![Whole channel at tt, 10 uA](doc/channel_tt_10u.png)
 

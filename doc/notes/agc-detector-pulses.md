@@ -19,7 +19,7 @@ All at tt, `signoff sim signoff/taurx.toml detector --corner tt`, schematic (dra
 | 3. as 2, with slower droop, a 1:64 release window, boost onset at 4 mV and keep-off currents | loop wound up, -60 | -41 | -2.8 |
 | 4. first-cut loop, keep-off current on the release mirror (in place) | 1.8 | 14.1 | 2.2 |
 
-With the bench's step limit raised from 0.1 to 0.5 ns for CPU time, attempt 4 gives 2.7, 14.2 and 2.5 mV, and an overshoot gap of 3.6 mV.
+With the bench's step limit raised from 0.1 to 0.5 ns for CPU time, attempt 4 gives 2.7, 14.2 and 2.5 mV at tt, and an overshoot gap of 3.6 mV. Over the corners in the CI run of ec3ad50 the worst is ss_hot: 25.6 mV on 50 ns pulses, -37.3 mV on single '1's, 5.3 mV on a long run and a gap of 5.2 mV.
 
 Attempt 1 failed because a subthreshold clamp that sources 10 uA at one gate voltage still sources hundreds of nA 60 mV higher, and the OTA turns that leak into an offset. Attempt 2 limit-cycled in the loops bench at 100 uA: the hold's droop between pulses crossed the boost threshold every period, and the gate moved by 70 mV within each 100 ns pulse (78% TIA overshoot by that bench's measure).
 

@@ -19,7 +19,7 @@ Vsw was a mirror of Vx/R through a 4 kOhm tap of res_high_po of another width an
 | ss_hot | 33.07 | 66.07 | +0.09% |
 | ff_cold | 37.56 | 75.18 | -0.09% |
 
-The budget line is 0.25%. Vsw itself now moves with the unit current, 59 to 75 mV over the corners, and the threshold follows it.
+The budget line is 0.25%. With the drawn DAC and limiter extracted, the CI run of ec3ad50 gives -0.14 to +0.12% over the corners. Vsw itself now moves with the unit current, 59 to 75 mV over the corners, and the threshold follows it.
 
 ## Cost
 The wider output cascodes add drain capacitance on inj_p and inj_n. The limiter bench at ss_cold now gives 215 MHz against the project row of 250 MHz (see the pending list).
