@@ -1,6 +1,6 @@
 # taurx
 
-taurx is the optical input channel of an isolated gate driver on SKY130. It takes 10 to 500 uA of photocurrent at 80 Mbit/s from a 2 pF photodiode and gives a CMOS data edge on `out`. A shunt-feedback TIA with automatic gain control holds the output swing near Vsw (59 to 75 mV over the corners) over the whole input range: a MOS device across the poly feedback resistor, driven by an active minimum detector and a slow OTA integrator, lowers the transimpedance as the light grows. A matched dummy TIA, loaded with a MIM capacitor equal to the photodiode and sharing the AGC gate, gives the pseudo-differential reference. A limiting chain with a trim DAC on its input, a differential-to-CMOS converter and two StrongARM comparators complete the channel. At every enable a calibration FSM nulls the AGC and chain offsets by two SAR searches at dark and then sets the threshold at half the regulated swing. Vsw is 80 units of the trim DAC's own array through four of the limiter's Rt unit resistors, so the threshold code of 80 tracks it over the corners.
+taurx is the optical input channel of an isolated gate driver on SKY130. It takes 10 to 500 uA of photocurrent at 80 Mbit/s from a 2 pF photodiode and gives a CMOS data edge on `out`. A shunt-feedback TIA with automatic gain control holds the output swing near Vsw (60 to 78 mV over the corners in the CI run of ec3ad50) over the whole input range: a MOS device across the poly feedback resistor, driven by an active minimum detector and a slow OTA integrator, lowers the transimpedance as the light grows. A matched dummy TIA, loaded with a MIM capacitor equal to the photodiode and sharing the AGC gate, gives the pseudo-differential reference. A limiting chain with a trim DAC on its input, a differential-to-CMOS converter and two StrongARM comparators complete the channel. At every enable a calibration FSM nulls the AGC and chain offsets by two SAR searches at dark and then sets the threshold at half the regulated swing. Vsw is 80 units of the trim DAC's own array through four of the limiter's Rt unit resistors, so the threshold code of 80 tracks it over the corners.
 
 The circuits are hand-written SPICE on the kit's 1.8 V devices, res_high_po and cap_mim_m3_1, simulated in ngspice. The calibration logic is SystemVerilog, run in the channel benches through ngspice's d_cosim with Icarus.
 

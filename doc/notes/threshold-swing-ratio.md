@@ -22,4 +22,6 @@ Vsw was a mirror of Vx/R through a 4 kOhm tap of res_high_po of another width an
 The budget line is 0.25%. With the drawn DAC and limiter extracted, the CI run of ec3ad50 gives -0.14 to +0.12% over the corners. Vsw itself now moves with the unit current, 59 to 75 mV over the corners, and the threshold follows it.
 
 ## Cost
+The output cascodes now keep less drain voltage: inj_p less cp is 146 mV at tt, 131 mV at ss_cold and 83 mV at ss_hot in the limiter bench of the CI run of ec3ad50, and less in the channel, whose TIA outputs sit lower at ss_hot. This is on the pending list.
+
 The wider output cascodes add drain capacitance on inj_p and inj_n. The limiter bench at ss_cold now gives 215 MHz against the project row of 250 MHz (see the pending list).
