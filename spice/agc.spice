@@ -86,7 +86,7 @@ Cw_hpd hpd vss 1f $ wire estimate
 * Vsw and the trim are currents through the source resistors of the pair, so the null sits at
 * det_t - det_d = -(4 Ru x Isw) + 2 Ru x (trim on side a - trim on side b). Ru is the limiter's Rt
 * unit and Isw is 80 units of the trim DAC, so Vsw is 2 k LSB of the chain at every corner.
-xpt tp pbx vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ 70 uA: 2 x 10 branch, 19 Vsw, 30 trim, 0.2 half step
+xpt tp pbx vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 80 uA: 2 x 12 branch, 19 Vsw, 30 trim, 0.2 half step
 xr2a1 tp ta1 vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ Rt unit, trim tap at two units
 xr2a2 ta1 ta vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ Rt unit
 xr1a1 ta sa1 vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ Rt unit, four in all for Vsw
@@ -132,34 +132,42 @@ xswb tp cal isw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * TRIM
 * Each bit steers its current between the two taps, so the tail load does not depend on the code.
 * LSB 0.235 uA x 2 x 2 Ru = 0.94 mV at the detectors, range +-60 mV, null at code 63.5.
-xtm6 m6 ixn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 15 uA
-xta6 ta t6 m6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
-xtb6 tb t6b m6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
-xtm5 m5 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.218 as=0.218 pd=2.66 ps=2.66 $ 7.5 uA
-xta5 ta t5 m5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
-xtb5 tb t5b m5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
-xtm4 m4 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.12 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 3.8 uA
+* Every bit is made of the same 4/2 finger as the reference diode. Binary W/L ratios of unequal
+* devices gave bit weights of 56, 24 and 14 LSB for bits 6, 5 and 4 at ss_cold, and the search
+* ended up to 8 LSB from the null at the major carries. Fingers 4 wide keep the kit's width-dependent
+* corner terms small, and the units run in weak inversion. The diode has 64 units and 15 uA so that
+* the 13 pF of gate on tn is charged well before calibration; with 16 units at L 8 it took 4 us.
+xtp tn pbx vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 20 uA of Vx/R into 64 units, about 15 uA at ss_cold
+xtd tn tn vss vss sky130_fd_pr__nfet_01v8 w=256 l=2 nf=64 ad=74.24 as=74.24 pd=549.12 ps=549.12 $ reference, 64 units
+xtm6 m6 tn vss vss sky130_fd_pr__nfet_01v8 w=256 l=2 nf=64 ad=74.24 as=74.24 pd=549.12 ps=549.12 $ 15 uA, 64 units
+xta6 ta t6 m6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, wide for the 15 uA of bit 6
+xtb6 tb t6b m6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, wide for the 15 uA of bit 6
+xtm5 m5 tn vss vss sky130_fd_pr__nfet_01v8 w=128 l=2 nf=32 ad=37.12 as=37.12 pd=274.56 ps=274.56 $ 7.5 uA, 32 units
+xta5 ta t5 m5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xtb5 tb t5b m5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xtm4 m4 tn vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ 3.75 uA, 16 units
 xta4 ta t4 m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 xtb4 tb t4b m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
-xtm3 m3 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.24 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1.9 uA
+xtm3 m3 tn vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 1.9 uA, 8 units
 xta3 ta t3 m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 xtb3 tb t3b m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
-xtm2 m2 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.48 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.94 uA
+xtm2 m2 tn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 0.94 uA, 4 units
 xta2 ta t2 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 xtb2 tb t2b m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
-xtm1 m1 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.96 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.47 uA
+xtm1 m1 tn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 0.47 uA, 2 units
 xta1 ta t1 m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 xtb1 tb t1b m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
-xtm0 m0 ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.92 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.235 uA
+xtm0 m0 tn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.235 uA, 1 unit
 xta0 ta t0 m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 xtb0 tb t0b m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 
 * HALF STEP DURING CAL
 * One LSB current sinks from tb while cal is high, half a step toward the lower code, so the search
 * ends on the code nearest the null. Outside cal it is taken from the tail node, outside the taps.
-xtmh mh ixn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.92 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.235 uA, as bit 0
+xtmh mh tn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.235 uA, one unit as bit 0
 xthb tb cal mh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 xtht tp calb mh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+Cw_tn tn vss 2f $ wire estimate
 Cw_m6 m6 vss 1f $ wire estimate
 Cw_m5 m5 vss 1f $ wire estimate
 Cw_m4 m4 vss 1f $ wire estimate
@@ -174,13 +182,16 @@ Cw_sa1 sa1 vss 1f $ wire estimate
 Cw_sb1 sb1 vss 1f $ wire estimate
 
 * PREAMP, SECOND STAGE
-xq2t q2 pbx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA tail
-xq2r1 q2 qsa vss sky130_fd_pr__res_high_po w=0.5 l=5 $ light degeneration, total gain near 20
-xq2r2 q2 qsb vss sky130_fd_pr__res_high_po w=0.5 l=5 $ matched to xq2r1
-xq2a pa_p qn qsa qsa sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ n-well to source
-xq2b pa_n qp qsb qsb sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matched to xq2a
-xrl2a pa_p vss vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kOhm, common mode near 0.55 V for SA2
-xrl2b pa_n vss vss sky130_fd_pr__res_high_po w=0.35 l=107 $ matched to xrl2a
+* The loads are 20 kOhm, so the 0.5 pF that SA2 hangs on pa_p during cal settles in about 10 ns. On
+* 100 kOhm loads it took 60 ns, and the search read SA2 50 ns after each code change, so after a
+* large step SA2 repeated the previous decision and the search ended up to 20 LSB from the null.
+xq2t q2 pbx vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA tail
+xq2r1 q2 qsa vss sky130_fd_pr__res_high_po w=0.5 l=2 $ light degeneration
+xq2r2 q2 qsb vss sky130_fd_pr__res_high_po w=0.5 l=2 $ matched to xq2r1
+xq2a pa_p qn qsa qsa sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ n-well to source, gain near 7 on 20 kOhm
+xq2b pa_n qp qsb qsb sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ matched to xq2a
+xrl2a pa_p vss vss sky130_fd_pr__res_high_po w=1 l=61 $ 20 kOhm, common mode near 0.5 V for SA2
+xrl2b pa_n vss vss sky130_fd_pr__res_high_po w=1 l=61 $ matched to xrl2a
 Cw_q2 q2 vss 2f $ wire estimate
 Cw_qsa qsa vss 2f $ wire estimate
 Cw_qsb qsb vss 2f $ wire estimate
@@ -188,18 +199,13 @@ Cw_pa_p pa_p vss 5f $ wire estimate
 Cw_pa_n pa_n vss 5f $ wire estimate
 
 * SA2 ISOLATION
-* The StrongARM's input pair kicks its gates by about 0.6 V in common mode at each strobe, which on
-* the 100 kOhm preamp output lifted SA2 out of its input range and also reached the integrator.
-* An RC of 10 kOhm and 0.5 pF holds the kick near 0.13 V at SA2 and settles in about 6 ns. The
-* switch opens outside cal, so the capacitor does not load the preamp inside the AGC loop.
-xrk_p pa_p kp vss sky130_fd_pr__res_high_po w=1 l=29 $ 10 kOhm
-xrk_n pa_n kn vss sky130_fd_pr__res_high_po w=1 l=29 $ matched to xrk_p
-xks_p kp cal pre_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, on during cal
-xks_n kn cal pre_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xks_p
+* The StrongARM's input pair kicks its gates by about 0.6 V in common mode at each strobe. The
+* 0.5 pF holds the kick near 0.13 V at SA2. The switch opens outside cal, so the capacitor does not
+* load the preamp inside the AGC loop.
+xks_p pa_p cal pre_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, on during cal
+xks_n pa_n cal pre_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xks_p
 xck_p pre_p vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
 xck_n pre_n vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ matched to xck_p
-Cw_kp kp vss 1f $ wire estimate
-Cw_kn kn vss 1f $ wire estimate
 Cw_pre_p pre_p vss 5f $ wire estimate and MIM bottom plate
 Cw_pre_n pre_n vss 5f $ wire estimate and MIM bottom plate
 
