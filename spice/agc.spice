@@ -183,8 +183,7 @@ Cw_sb1 sb1 vss 1f $ wire estimate
 
 * PREAMP, SECOND STAGE
 * The loads are 20 kOhm, so the 0.5 pF that SA2 hangs on pa_p during cal settles in about 10 ns. On
-* 100 kOhm loads it took 60 ns, and the search read SA2 50 ns after each code change, so after a
-* large step SA2 repeated the previous decision and the search ended up to 20 LSB from the null.
+* 100 kOhm loads it took about 60 ns, and the search reads SA2 50 ns after each code change.
 xq2t q2 pbx vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA tail
 xq2r1 q2 qsa vss sky130_fd_pr__res_high_po w=0.5 l=2 $ light degeneration
 xq2r2 q2 qsb vss sky130_fd_pr__res_high_po w=0.5 l=2 $ matched to xq2r1
