@@ -30,35 +30,24 @@ xgf vss vg vgl vgl sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.5
 Cw_vgl vgl vss 2f $ wire estimate
 
 * GAIN NODE REPLICA
-* A copy of the core biased as a diode holds n1r at the dark level of n1, so the load shunt
-* below carries no DC current. n1r must stay a low impedance next to the shunt, so the input
-* pair is a half copy and n1r has 12 pF. With a one-tenth copy and 6 pF the shunt made a
-* pole-zero pair in the core gain between 15 and 60 MHz, at the loop crossover, and the phase
-* margin at the 10 uA gate fell to 66 degrees at ss_hot. With the half copy and 6 pF the pair
-* sat near the 100 uA crossover instead. The follower copy stays at one tenth.
-xldr n1r ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.7 nf=24 ad=62.64 as=62.64 pd=445.92 ps=445.92 $ 1/2 of xld
-xinr n1r outr vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.25 nf=30 ad=43.5 as=43.5 pd=317.4 ps=317.4 $ 1/2 of xin, about 270 Ohm at n1r
+* A one-tenth copy of the core biased as a diode holds n1r at the dark level of n1
+* with low impedance, so the load shunt below carries no DC current.
+xldr n1r ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=43.2 l=0.7 nf=5 ad=12.528 as=12.528 pd=89.3 ps=89.3 $ 1/10 of xld
+xinr n1r outr vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ 1/10 of xin
 xfor vdd n1r outr outr sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.74 ps=33.74 $ 1/10 of xfo
 xskr outr ixn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.5 nf=2 ad=2.784 as=2.784 pd=20.56 ps=20.56 $ 1/10 of xsk
-xcr1 n1r vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 12 pF in all, AC ground for the shunt
+xcr1 n1r vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 6 pF in all, AC ground for the shunt
 xcr2 n1r vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcr3 n1r vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr4 n1r vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr5 n1r vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr6 n1r vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-Cw_n1r n1r vss 20f $ wire estimate and MIM bottom plate
+Cw_n1r n1r vss 10f $ wire estimate and MIM bottom plate
 Cw_outr outr vss 2f $ wire estimate
 
 * LOAD SHUNT
-* The shunt lowers the core gain as the AGC lowers Rt, which keeps Q down once the wide AGC
-* device conducts. Its drive must lead that device at every corner: at ss_cold the 10 uA gate
-* left the first-cut drive off and the TIA rang by 15 %. The drive returns to outr, the dark
-* level of out, because a drive that followed out turned the shunt further on during every '1'
-* and compressed the low range.
+* The shunt lowers the core gain as the AGC lowers Rt, which keeps Q down from 25 uA up.
 xsh n1 vgp n1r n1r sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28 $ about 1 kOhm fully on
-xrp n1r vgp vss sky130_fd_pr__res_high_po w=0.5 l=360 $ 234 kOhm, so about 2.5 uA in xq turns the shunt on
-xq vgp vg sq sq sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ wide, so the shunt is on by the 10 uA gate at ss_cold
-xrs sq outr vss sky130_fd_pr__res_high_po w=0.5 l=5 $ 4 kOhm, sets the slope of the shunt drive
+xrp n1r vgp vss sky130_fd_pr__res_high_po w=0.5 l=180 $ 118 kOhm, shunt drive
+xq vgp vg sq sq sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ source on out, so it starts with the wide device
+xrs sq out vss sky130_fd_pr__res_high_po w=0.5 l=10 $ 8 kOhm, sets the slope of the shunt drive
 Cw_vgp vgp vss 2f $ wire estimate
 Cw_sq sq vss 2f $ wire estimate
 .ends
