@@ -49,7 +49,7 @@ xdta gt tia ht ht sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 xdtb kt det_t ht ht sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xdta
 xdtk kt kt vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
 xdtm gt kt vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
-xdts det_t gt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold sink, small gate for a fast attack
+xdts det_t gt vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold sink, low threshold because the OTA lifts gt only to about 0.73 V at ss_cold
 xdtr det_t pbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 20 nA droop, 10 mV/us on 2 pF
 xcht det_t vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF hold
 Cw_ht ht vss 2f $ wire estimate
@@ -63,7 +63,7 @@ xdda gd dum hd hd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 xddb kd det_d hd hd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the true detector
 xddk kd kd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the true detector
 xddm gd kd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the true detector
-xdds det_d gd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the true detector
+xdds det_d gd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the true detector
 xddr det_d pbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of the true detector
 xchd det_d vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ copy of the true detector
 Cw_hd hd vss 2f $ wire estimate

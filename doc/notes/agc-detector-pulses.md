@@ -25,3 +25,14 @@ Attempt 1 failed because a subthreshold clamp that sources 10 uA at one gate vol
 
 ## Still open
 The single '1' error and the overshoot gap (3.6 mV at the threshold at tt, the TIA's 8% overshoot caught by the detector) remain. Both need the detector's OTA held near its working point between pulses without a leaking clamp, and a TIA with less overshoot at 10 uA.
+
+## Attempts after the AGC trim rework
+With the AGC trim from equal unit fingers and the 20 kOhm second preamp stage in place, the detector bench at ss_cold (`signoff sim signoff/taurx.toml detector --corner ss_cold`, with the sink gate saved in a copy) shows why the swing stands about 4 mV above Vsw there. During a 50 ns pulse the OTA lifts the sink's gate only to about 0.73 V, so the standard sink runs in weak inversion and the hold sags towards the pulse at about 0.15 mV/ns, ending 3 to 10 mV above it. The fast release also conducts through the pulse while the loop is still moving.
+
+| attempt | ss_cold pulse / single / long | ss_hot pulse / single / long | threshold, 4 samples at ss_cold |
+|---|---|---|---|
+| in place (standard sink W 1, L 0.5) | 13.7 / 18.1 / 2.17 | 26.0 / -16.4 / -2.57 | +1.73 to +2.48 mV |
+| 5. low-threshold sinks W 2, L 0.5 in both detectors | 13.0 / 17.7 / 0.96 | 0.39 / -16.8 / -4.61 | +0.52 to +1.73 mV |
+| 6. low-threshold sinks W 2, L 1 in both detectors | not run | 3.01 / -21.3 / -3.92 | +0.39 to +1.28 mV |
+
+All in mV, schematic with the drawn core extracted; the threshold column is `signoff sim signoff/taurx.toml threshold --corner ss_cold --samples 4 --seed 11`. Attempts 5 and 6 bring the threshold error down by about 1 mV. At ss_hot both leave the replica's hold 15.3 mV below its input against 6.4 mV with the standard sink, and both detectors move together, so the long-run error changes by only 1 to 2 mV. The sink gates were not saved in those runs, so the cause of that shift is not established. Attempt 6 was also run at ff_cold (pulse 3.51, single 10.5, long -0.44 mV, gap 0.62 mV), and on the channel bench it gave 0 errors with a PWD of -1.06 to +1.98 ns at ss_hot and 10 uA (-2.06 to +2.05 ns with the standard sink, same day), +0.18 to +0.45 ns at ss_cold and 10 uA, and -0.55 to +0.57 ns at ff_cold and 500 uA. Attempt 6 is kept.
