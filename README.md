@@ -1,6 +1,6 @@
 # taurx
 
-taurx is the optical input channel of an isolated gate driver on SKY130. It takes 10 to 500 uA of photocurrent at 80 Mbit/s from a 2 pF photodiode and gives a CMOS data edge on `out`. A shunt-feedback TIA with automatic gain control holds the output swing near Vsw (60 to 78 mV over the corners in the CI run of ec3ad50) over the whole input range: a MOS device across the poly feedback resistor, driven by an active minimum detector and a slow OTA integrator, lowers the transimpedance as the light grows. A matched dummy TIA, loaded with a MIM capacitor equal to the photodiode and sharing the AGC gate, gives the pseudo-differential reference. A limiting chain with a trim DAC on its input, a differential-to-CMOS converter and two StrongARM comparators complete the channel. At every enable a calibration FSM nulls the AGC and chain offsets by two SAR searches at dark and then sets the threshold at half the regulated swing. Vsw is 80 units of the trim DAC's own array through four of the limiter's Rt unit resistors, so the threshold code of 80 tracks it over the corners.
+taurx is the optical input channel of an isolated gate driver on SKY130. It takes 10 to 500 uA of photocurrent at 80 Mbit/s from a 2 pF photodiode and gives a CMOS data edge on `out`. A shunt-feedback TIA with automatic gain control holds the output swing near Vsw (61 to 78 mV over the corners in the CI run of 1a948b6) over the whole input range: a MOS device across the poly feedback resistor, driven by an active minimum detector and a slow OTA integrator, lowers the transimpedance as the light grows. A matched dummy TIA, loaded with a MIM capacitor equal to the photodiode and sharing the AGC gate, gives the pseudo-differential reference. A limiting chain with a trim DAC on its input, a differential-to-CMOS converter and two StrongARM comparators complete the channel. At every enable a calibration FSM nulls the AGC and chain offsets by two SAR searches at dark and then sets the threshold at half the regulated swing. Vsw is 80 units of the trim DAC's own array through four of the limiter's Rt unit resistors, so the threshold code of 80 tracks it over the corners.
 
 The circuits are hand-written SPICE on the kit's 1.8 V devices, res_high_po and cap_mim_m3_1, simulated in ngspice. The calibration logic is SystemVerilog, run in the channel benches through ngspice's d_cosim with Icarus.
 
@@ -19,22 +19,22 @@ The circuits are hand-written SPICE on the kit's 1.8 V devices, res_high_po and 
 
 ## Results
 
-All figures below are from the clean-clone CI run of commit ec3ad50 on this machine (8 cores, 5125 s of wall time for the whole of .ci/run), which ended in SIGNOFF OPEN with every failing item on the pending list. Everything is schematic simulation in ngspice, with the limiter, trim DAC and StrongARM taken from their extracted layouts (Magic, capacitance only). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). Each CI run writes its own table to build/signoff/taurx/spec/table.md, and what is open is listed with its figure in signoff/pending.
+All figures below are from the clean-clone CI run of commit 1a948b6 on this machine (8 cores, 4436 s of wall time for the whole of .ci/run), which ended in SIGNOFF OPEN with every failing item on the pending list. Everything is schematic simulation in ngspice, with the limiter, trim DAC and StrongARM taken from their extracted layouts (Magic, capacitance only). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). Each CI run writes its own table to build/signoff/taurx/spec/table.md, and what is open is listed with its figure in signoff/pending.
 
 | row | limit | figure, worst over the corners | bench | status |
 |---|---|---|---|---|
 | PRBS-7 bit errors at 10 and 500 uA, after calibration | 0 | 0 at every corner | channel | met |
-| pulse-width distortion at 10 uA | within 1.5 ns | -3.70 to +2.06 ns at ss_hot; -0.02 to +0.52 ns elsewhere | channel | missed at ss_hot |
-| pulse-width distortion at 500 uA | within 1.5 ns | -0.41 to +0.75 ns | channel | met |
+| pulse-width distortion at 10 uA | within 1.5 ns | -1.06 to +1.98 ns at ss_hot; +0.11 to +0.45 ns elsewhere | channel | missed at ss_hot |
+| pulse-width distortion at 500 uA | within 1.5 ns | -0.55 to +0.76 ns | channel | met |
 | AGC settled within 5% of its own Vsw | 1 us | not settled in the 2.7 us record | channel | missed |
 | calibration time after en | 3 us | 2.55 us | channel | met |
-| supply current, tt | 8 mA | 5.27 mA at 10 uA | channel | met |
+| supply current, tt | 8 mA | 5.32 mA at 10 uA | channel | met |
 | out edges between en and the first light | 0 | 0 | channel | met |
-| threshold error after calibration, ss_cold | within 1 mV | -3.28 to +6.77 mV over 20 samples (first cut +7.5 to +18.6); before trim -10.5 to +6.8 mV | threshold | missed |
+| threshold error after calibration, ss_cold | within 1 mV | -0.35 to +3.09 mV over 20 samples (-3.28 to +6.77 in the CI run of ec3ad50, first cut +7.5 to +18.6); before trim -4.7 to +5.8 mV | threshold | missed |
 | input noise, 1 kHz to 200 MHz | 0.15 uA rms | 0.060 uA rms (stretch 0.08 met) | noise | met |
-| PWD added by 100 mV, 1 MHz ripple | 1 ns | 6.26 ns at ss_hot; 0.29 ns or more elsewhere | ripple | missed |
-| TIA overshoot, loop closed | 15% | 20.2% at ss_hot, 10 uA | loops | missed |
-| AGC control overshoot after +-20% steps | 20% | 295% at ss_cold, 100 uA; met only at ss_cold, 10 uA | loops | missed |
+| PWD added by 100 mV, 1 MHz ripple | 1 ns | 2.75 ns at ss_hot; 0.32 to 0.92 ns elsewhere | ripple | missed |
+| TIA overshoot, loop closed | 15% | 91.4% at ss_cold, 100 uA; missed at 4 of 12 points | loops | missed |
+| AGC control overshoot after +-20% steps | 20% | 3309% at ff_cold, 100 uA; met only at ss_cold 10 uA and tt 100 uA | loops | missed |
 | bias settled after the supply ramp | 0.5 us | 0.17 us | startup | met |
 | calibration FSM bench and reset test | 0 failures, 0 unknowns | 0, 0 | cal_logic (Icarus) | met |
 | FSM through the stock flow | 0 violations, slack 0 ns or more | 0, +0.13 ns | cal_flow | met |
@@ -45,13 +45,14 @@ The threshold budget is split into lines, each with a bench of its own at every 
 | line | budget | figure over the corners | bench |
 |---|---|---|---|
 | 2 k LSB against Vsw, less one | 0.25% | -0.14 to +0.12% | swing_ratio |
-| regulated swing less Vsw after the AGC search, DC | 0.3 mV | 0.34 to 1.16 mV | swing_ratio |
-| true detector against the replica on single '1's | 0.2 mV | -37.3 to +17.9 mV | detector |
-| the same on 50 ns pulses | 0.2 mV | 2.7 to 25.6 mV | detector |
-| the same on a long run | 0.2 mV | -0.23 to +5.35 mV | detector |
-| caught overshoot against the flat '1' level, at the threshold | 0.05 mV | 0.68 to 5.19 mV | detector |
+| regulated swing less Vsw after the AGC search, DC | 0.3 mV | 0.36 to 1.68 mV | swing_ratio |
+| AGC trim step at a carry less one LSB | 0.5 LSB | -0.24 to +0.67 LSB, -0.89 to +1.41 over 20 samples at ss_cold | agc_trim |
+| true detector against the replica on single '1's | 0.2 mV | -21.3 to +20.2 mV | detector |
+| the same on 50 ns pulses | 0.2 mV | -1.96 to +13.2 mV | detector |
+| the same on a long run | 0.2 mV | -3.92 to +1.97 mV | detector |
+| caught overshoot against the flat '1' level, at the threshold | 0.05 mV | 0.62 to 4.91 mV | detector |
 
-Project rows of the same run: follower current 368 uA at ss_hot with 500 uA into pd, half swing at 0.456 of the peak current at worst, TIA headroom 17 mV at ss_cold and 1.57 V, search codes at least 15 from an end of their ranges, limiter gain 40.18 dB at ss_hot, limiter tails 97 mV at 1.57 V, limiter raw offset 3.0 mV rms, StrongARM offset 3.8 mV rms and decision 1.46 ns, converter offset 3.8 mV rms and skew within 0.17 ns, trim DAC DNL 0.003 LSB, Vx 0.493 to 0.511 V. The limiter bandwidth misses on the extracted limiter and DAC, 164 MHz at ss_hot against 250. The corner crossings and what misses there are in the note "Corner crossings".
+Project rows of the same run: follower current 368 uA at ss_hot with 500 uA into pd, half swing at 0.456 of the peak current at worst, TIA headroom 13.9 mV at ss_cold and 1.57 V, search codes at least 35 from an end of their ranges, limiter gain 40.18 dB at ss_hot, limiter tails 97 mV at 1.57 V, limiter raw offset 3.0 mV rms, StrongARM offset 3.8 mV rms and decision 1.46 ns, converter offset 3.8 mV rms and skew within 0.17 ns, trim DAC DNL 0.003 LSB, Vx 0.493 to 0.511 V. The limiter bandwidth misses on the extracted limiter and DAC, 164 MHz at ss_hot against 250. The corner crossings and what misses there are in the note "Corner crossings".
 
 The drawn blocks have their own configurations, each with one row on the block alone, and each ended in SIGNOFF PASS in the same CI run (zero DRC errors in KLayout and Magic, LVS match, row met on the extracted netlist, planted layout fault caught):
 

@@ -15,6 +15,6 @@ Each ngspice run is single-threaded. Since the limiter, trim DAC and StrongARM a
 
 The same 0.8 us copy of the detector bench took 109 s with KLU instead of the default sparse solver, 19% less. That is not used, because it would change the solver under every row at once for a small gain.
 
-The clean-clone CI run of ec3ad50 (`.ci/run`, this machine, 8 cores) took 5125 s of wall time, against an aim of 30 minutes. A machine with 2 cores was not measured; scaled by the cores it would take well over the 120 minutes that CI allows.
+The clean-clone CI run of 1a948b6 (`.ci/run`, this machine, 8 cores) took 4436 s of wall time, against an aim of 30 minutes (5125 s for ec3ad50). A machine with 2 cores was not measured; scaled by the cores it would take well over the 120 minutes that CI allows.
 
 Before the drawn core, one channel run took about 4 CPU minutes at tt with the schematic DAC (11.7 before its units became fingers of shared devices), and the whole CI took 979 to 1170 s of wall time on 8 cores.
