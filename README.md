@@ -62,7 +62,7 @@ The drawn blocks have their own configurations, each with one row on the block a
 | trim DAC | DNL 0.25 LSB or less | 0.0031 LSB at worst | 53861 um2 |
 | StrongARM | offset 6 mV rms or less, 20 samples at ss_cold | 3.82 mV rms | 439 um2 |
 
-![Whole channel at tt, 10 uA](doc/channel_tt_10u.png)
+![Whole channel at tt, 10 uA, from the CI run of 1a948b6](doc/channel_tt_10u.png)
 
 The three layouts, drawn by layout/render.py from the built GDS:
 
