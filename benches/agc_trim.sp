@@ -29,7 +29,8 @@ let w6 = @m.xdut.xagc.xtm6.msky130_fd_pr__nfet_01v8[id] / lsb
 
 * STEP AT EACH CARRY, LESS ONE LSB
 * The code below a carry has every lower bit set, so the step there is w_k less the sum of the
-* lower weights. The search's error is bounded by the worst of these.
+* lower weights. The search's error is bounded by the worst of these. The weights are read once, at
+* dark with cal low and the rig's code of 64, so bit 6 drains into ta and the others into tb.
 let d1 = w1 - 1 - 1
 let d2 = w2 - w1 - 1 - 1
 let d3 = w3 - w2 - w1 - 1 - 1

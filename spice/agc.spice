@@ -86,7 +86,7 @@ Cw_hpd hpd vss 1f $ wire estimate
 * Vsw and the trim are currents through the source resistors of the pair, so the null sits at
 * det_t - det_d = -(4 Ru x Isw) + 2 Ru x (trim on side a - trim on side b). Ru is the limiter's Rt
 * unit and Isw is 80 units of the trim DAC, so Vsw is 2 k LSB of the chain at every corner.
-xpt tp pbx vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 80 uA: 2 x 12 branch, 19 Vsw, 30 trim, 0.2 half step
+xpt tp pbx vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 80 uA at tt: both branches, 19 Vsw, about 32 trim, the half step
 xr2a1 tp ta1 vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ Rt unit, trim tap at two units
 xr2a2 ta1 ta vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ Rt unit
 xr1a1 ta sa1 vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ Rt unit, four in all for Vsw
@@ -131,40 +131,42 @@ xswb tp cal isw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * TRIM
 * Each bit steers its current between the two taps, so the tail load does not depend on the code.
-* LSB 0.235 uA x 2 x 2 Ru = 0.94 mV at the detectors, range +-60 mV, null at code 63.5.
+* A step is the unit current x 2 x 2 Ru at the detectors, about 1 mV at tt, and the null sits near
+* code 63.5. The unit current is 0.26 uA at tt and 0.20 to 0.33 uA over the corners.
 * Every bit is made of the same 4/2 finger as the reference diode. Binary W/L ratios of unequal
 * devices gave bit weights of 56, 24 and 14 LSB for bits 6, 5 and 4 at ss_cold, and the search
-* ended up to 8 LSB from the null at the major carries. Fingers 4 wide keep the kit's width-dependent
-* corner terms small, and the units run in weak inversion. The diode has 64 units and 15 uA so that
-* the 13 pF of gate on tn is charged well before calibration; with 16 units at L 8 it took 4 us.
-xtp tn pbx vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 20 uA of Vx/R into 64 units, about 15 uA at ss_cold
+* ended several LSB from the null next to the major carries. Fingers 4 wide keep the kit's width-dependent
+* corner terms small, and the units run in weak inversion. The diode has 64 units at about 16 uA
+* (tt) so that the 13 pF of gate on tn is charged well before calibration; with 16 units at L 8 it
+* took 4 us.
+xtp tn pbx vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 64 units at about 16 uA at tt, 12.5 uA at ss_cold
 xtd tn tn vss vss sky130_fd_pr__nfet_01v8 w=256 l=2 nf=64 ad=74.24 as=74.24 pd=549.12 ps=549.12 $ reference, 64 units
-xtm6 m6 tn vss vss sky130_fd_pr__nfet_01v8 w=256 l=2 nf=64 ad=74.24 as=74.24 pd=549.12 ps=549.12 $ 15 uA, 64 units
-xta6 ta t6 m6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, wide for the 15 uA of bit 6
-xtb6 tb t6b m6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, wide for the 15 uA of bit 6
-xtm5 m5 tn vss vss sky130_fd_pr__nfet_01v8 w=128 l=2 nf=32 ad=37.12 as=37.12 pd=274.56 ps=274.56 $ 7.5 uA, 32 units
+xtm6 m6 tn vss vss sky130_fd_pr__nfet_01v8 w=256 l=2 nf=64 ad=74.24 as=74.24 pd=549.12 ps=549.12 $ 64 units
+xta6 ta t6 m6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, wide for the 64 units of bit 6
+xtb6 tb t6b m6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, wide for the 64 units of bit 6
+xtm5 m5 tn vss vss sky130_fd_pr__nfet_01v8 w=128 l=2 nf=32 ad=37.12 as=37.12 pd=274.56 ps=274.56 $ 32 units
 xta5 ta t5 m5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xtb5 tb t5b m5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xtm4 m4 tn vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ 3.75 uA, 16 units
+xtm4 m4 tn vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ 16 units
 xta4 ta t4 m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 xtb4 tb t4b m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
-xtm3 m3 tn vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 1.9 uA, 8 units
+xtm3 m3 tn vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 8 units
 xta3 ta t3 m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 xtb3 tb t3b m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
-xtm2 m2 tn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 0.94 uA, 4 units
+xtm2 m2 tn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 4 units
 xta2 ta t2 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 xtb2 tb t2b m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
-xtm1 m1 tn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 0.47 uA, 2 units
+xtm1 m1 tn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 2 units
 xta1 ta t1 m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 xtb1 tb t1b m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
-xtm0 m0 tn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.235 uA, 1 unit
+xtm0 m0 tn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
 xta0 ta t0 m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 xtb0 tb t0b m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 
 * HALF STEP DURING CAL
 * One LSB current sinks from tb while cal is high, half a step toward the lower code, so the search
 * ends on the code nearest the null. Outside cal it is taken from the tail node, outside the taps.
-xtmh mh tn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.235 uA, one unit as bit 0
+xtmh mh tn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, as bit 0
 xthb tb cal mh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 xtht tp calb mh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 Cw_tn tn vss 2f $ wire estimate
@@ -198,9 +200,9 @@ Cw_pa_p pa_p vss 5f $ wire estimate
 Cw_pa_n pa_n vss 5f $ wire estimate
 
 * SA2 ISOLATION
-* The StrongARM's input pair kicks its gates by about 0.6 V in common mode at each strobe. The
-* 0.5 pF holds the kick near 0.13 V at SA2. The switch opens outside cal, so the capacitor does not
-* load the preamp inside the AGC loop.
+* The StrongARM's input pair kicks its gates by about 0.6 V in common mode at each strobe, and the
+* 0.5 pF absorbs most of it. The switch opens outside cal, so the capacitor does not load the preamp
+* inside the AGC loop.
 xks_p pa_p cal pre_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, on during cal
 xks_n pa_n cal pre_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xks_p
 xck_p pre_p vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
