@@ -4,7 +4,7 @@ DRAWN := limiter trim_dac strongarm
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl generated layout sim test pytest signoff pending clean cal-logic crossings
+.PHONY: all rtl generated layout sim test pytest signoff pending clean cal-logic crossings curves FORCE
 
 all: rtl generated layout
 
@@ -49,6 +49,42 @@ benches/light_prbs7.inc:
 sim: all
 	-$(SIGNOFF) sim signoff/taurx.toml channel --corner tt --at ipk=10u
 	$(PYTHON) -m taurx.plot build/signoff/taurx.sim.channel/spec doc/channel_tt_10u.png
+
+# DATASHEET CURVES
+# Drawn from the run folders of a signoff run (make curves RUN=build/signoff/NAME). Each curve is
+# removed before it is drawn, so a curve that fails leaves no stale picture behind. The threshold
+# histogram fails until every figure in THRESHOLD_FIGURES has a row and values in the run.
+RUN ?= build/signoff/taurx
+WORST ?= ss_hot
+THRESHOLD_FIGURES ?= threshold.error_mv yield.error_mv
+CURVES := $(foreach corner,tt $(WORST),$(foreach ipk,10u 500u,doc/curves/eye_$(corner)_ipk_$(ipk).png)) \
+	doc/curves/agc_tt_ipk_500u.png $(DRAWN:%=doc/curves/layout_%.png) doc/curves/noise_tt.png \
+	doc/curves/threshold.png
+
+curves: $(CURVES)
+
+doc/curves/eye_%.png: FORCE
+	@rm -f $@ && mkdir -p $(@D)
+	$(PYTHON) -m taurx.curves eye $(RUN)/spec/channel/$*/channel.txt $@
+
+doc/curves/agc_%.png: FORCE
+	@rm -f $@ && mkdir -p $(@D)
+	$(PYTHON) -m taurx.curves agc $(RUN)/spec/channel/$*/channel.txt $@
+
+doc/curves/noise_%.png: FORCE
+	@rm -f $@ && mkdir -p $(@D)
+	$(PYTHON) -m taurx.curves noise $(RUN)/spec/noise/$*/noise_density.txt $(RUN)/spec/noise/$*/transimpedance.txt $@
+
+doc/curves/threshold.png: FORCE
+	@rm -f $@ && mkdir -p $(@D)
+	$(PYTHON) -m taurx.curves threshold $(RUN)/spec/values.csv signoff/taurx.toml $@ $(THRESHOLD_FIGURES:%=--figure %)
+
+# The layout curves need matplotlib as well as KLayout, which $(LAYOUT_PYTHON) may lack.
+doc/curves/layout_%.png: build/gds/%.gds FORCE
+	@rm -f $@ && mkdir -p $(@D)
+	$(PYTHON) -m taurx.curves layout $< $@
+
+FORCE:
 
 # TESTS AND SIGN-OFF
 test: all pytest signoff pending

@@ -29,5 +29,16 @@ let microvolt = 1e6 * onoise_total
 let input = 1e6 * onoise_total / ac1.transimpedance
 echo "out_rms_uv = $&microvolt"
 echo "in_rms_ua = $&input"
+
+* DENSITY FOR THE DATASHEET
+* The sweep runs after every figure is printed, so it changes none of them. It repeats the noise
+* frequencies, so the density can be referred to the input point by point.
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
+ac dec 20 1k 200meg
+let transimpedance = mag(v(xdut.tia_out) - v(xdut.dum_out))
+wrdata transimpedance.txt transimpedance
 .endc
 .end

@@ -1,0 +1,331 @@
+"""Datasheet curves drawn from the run folders of a signoff run or of signoff sim."""
+
+import argparse
+import csv
+import io
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+from PIL import Image, PngImagePlugin
+
+matplotlib.use("Agg")
+import matplotlib.image as mpimg  # noqa: E402
+import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker as ticker  # noqa: E402
+
+from taurx.channel import COLUMNS, LIGHT_START, WINDOW
+from taurx.measure import BIT, MeasureError, crossings, read_wrdata  # noqa: E402
+
+SIZE = (6.0, 4.0)                  # inches at DPI, 600 by 400 px
+DPI = 100
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+THRESHOLD_FIGURES = ["threshold.error_mv", "yield.error_mv"]
+
+
+class CurveError(ValueError):
+    pass
+
+
+# RUN FOLDERS
+
+def run_label(path):
+    """Corner of the run folder that holds path, from the first line of the deck signoff wrote there."""
+    folder = Path(path).parent
+    try:
+        first = (folder / "run.sp").read_text().splitlines()[0]
+    except (OSError, IndexError):
+        raise CurveError(f"no deck {folder / 'run.sp'} to name the corner") from None
+    match = re.fullmatch(r"\* run at (\S+), (.+)", first.strip())
+    if not match:
+        raise CurveError(f"{folder / 'run.sp'}: the first line does not name the corner")
+    return f"{match.group(1)} ({match.group(2)})", folder
+
+
+def figure_and_axes(rows=1):
+    figure, axes = plt.subplots(rows, 1, sharex=True, figsize=SIZE, dpi=DPI, squeeze=False)
+    return figure, axes[:, 0]
+
+
+def finish(figure, title, source, output):
+    figure.suptitle(title, fontsize=11)
+    figure.text(0.01, 0.01, f"from {source}, drawn by taurx.curves", fontsize=7, color="dimgray")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+
+    # A palette of 128 colours keeps an eye of a hundred faint traces well under 80 kB
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=DPI, format="png")
+    image = Image.open(buffer).convert("RGB").quantize(colors=128)
+    notes = PngImagePlugin.PngInfo()
+    notes.add_text("Software", "taurx.curves")
+    notes.add_text("Source", str(source))
+    image.save(output, optimize=True, pnginfo=notes)
+
+
+# CHANNEL RECORD
+
+def channel_record(path):
+    try:
+        columns = read_wrdata(path, COLUMNS)
+    except MeasureError as error:
+        raise CurveError(str(error)) from None
+    if columns["time"][-1] < WINDOW[1]:
+        raise CurveError(f"{path}: the record ends at {columns['time'][-1]:.4g} s, before the counted pattern does")
+    peak = np.max(columns["light"])
+    if not peak > 0:
+        raise CurveError(f"{path}: no light in the record")
+    return columns, peak
+
+
+def eye(record, output):
+    columns, peak = channel_record(record)
+    time = columns["time"]
+    difference = (columns["tia"] - columns["dum"]) * 1e3
+    corner, folder = run_label(record)
+    figure, (axes,) = figure_and_axes()
+
+    # Traces of two bits, one bit apart, placed so that the crossings fall at half a bit and one and a
+    # half bits. The phase is the circular mean of the crossings through the middle of the swing.
+    counted = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    middle = (np.percentile(difference[counted], 2) + np.percentile(difference[counted], 98)) / 2
+    edges = np.concatenate([crossings(time[counted], difference[counted], middle, direction) for direction in (1, -1)])
+    if len(edges) < 8:
+        raise CurveError(f"{record}: {len(edges)} crossings of {middle:.3g} mV in the counted pattern")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (edges - WINDOW[0]) / BIT)))
+    start = WINDOW[0] + (angle / (2 * np.pi) % 1) * BIT + BIT / 2
+    traces = 0
+    while start + 2 * BIT <= WINDOW[1]:
+        inside = (time >= start) & (time <= start + 2 * BIT)
+        if np.count_nonzero(inside) < 4:
+            raise CurveError(f"{record}: fewer than 4 samples in the two bits from {start:.5g} s")
+        axes.plot((time[inside] - start) * 1e9, difference[inside], color="tab:blue", linewidth=0.5, alpha=0.3)
+        start += BIT
+        traces += 1
+
+    axes.set_xlim(0, 2 * BIT * 1e9)
+    axes.set_xlabel("time within two bits (ns)")
+    axes.set_ylabel("tia_out less dum_out (mV)")
+    axes.grid(alpha=0.3)
+    finish(figure, f"Eye at the TIA outputs, {peak * 1e6:.0f} uA peak light, corner {corner}",
+           f"{folder}, {traces} traces of PRBS-7 from {WINDOW[0] * 1e6:.1f} us", output)
+
+
+def agc(record, output, start=3.1e-6, stop=4.2e-6):
+    columns, peak = channel_record(record)
+    time = columns["time"]
+    shown = (time >= start) & (time <= stop)
+    if time[0] > start or np.count_nonzero(shown) < 10:
+        raise CurveError(f"{record}: the record does not cover {start:.3g} to {stop:.3g} s")
+    corner, folder = run_label(record)
+    figure, axes = figure_and_axes(2)
+    t = time[shown] * 1e6
+    axes[0].plot(t, columns["agc_gate"][shown], color="tab:red", linewidth=0.9)
+    axes[0].set_ylabel("agc_gate (V)")
+    axes[1].plot(t, (columns["tia"][shown] - columns["dum"][shown]) * 1e3, color="tab:blue", linewidth=0.5)
+    axes[1].set_ylabel("tia_out less dum_out (mV)")
+    axes[1].set_xlabel("time (us)")
+    for each in axes:
+        each.axvline(LIGHT_START * 1e6, color="gray", linestyle=":", linewidth=0.8)
+        each.grid(alpha=0.3)
+    finish(figure, f"AGC acquisition at {peak * 1e6:.0f} uA peak light, corner {corner}",
+           f"{folder}, light from {LIGHT_START * 1e6:.1f} us", output)
+
+
+# NOISE
+
+def spectrum(path, name):
+    """Frequency and one column of a wrdata file with the frequency as its scale."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise CurveError(f"cannot read {path}: {error}") from None
+    if not lines or lines[0] != ["frequency", name]:
+        raise CurveError(f"{path}: the header is not 'frequency {name}'")
+    try:
+        data = np.array(lines[1:], dtype=float)
+    except ValueError:
+        raise CurveError(f"{path}: a line is not two numbers") from None
+    if data.ndim != 2 or data.shape[1] != 2 or len(data) < 2:
+        raise CurveError(f"{path}: {len(lines) - 1} rows do not fit two columns")
+    if np.any(np.diff(data[:, 0]) <= 0) or np.any(data <= 0):
+        raise CurveError(f"{path}: frequencies must rise and every value must be positive")
+    return data[:, 0], data[:, 1]
+
+
+def noise(density_file, transimpedance_file, output):
+    frequency, density = spectrum(density_file, "onoise_spectrum")
+    gain_frequency, transimpedance = spectrum(transimpedance_file, "transimpedance")
+
+    # The AC sweep's points sit a few ppm from the noise sweep's, so the gain is interpolated on log axes
+    if frequency[0] < gain_frequency[0] * (1 - 1e-6) or frequency[-1] > gain_frequency[-1] * (1 + 1e-6):
+        raise CurveError(f"{transimpedance_file} does not span the noise sweep")
+    gain = np.exp(np.interp(np.log(frequency), np.log(gain_frequency), np.log(transimpedance)))
+    input_density = density / gain * 1e12
+
+    corner, folder = run_label(density_file)
+    figure, (axes,) = figure_and_axes()
+    axes.loglog(frequency, input_density, color="tab:blue")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (pA/sqrt(Hz))")
+    axes.yaxis.set_major_formatter(ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(ticker.ScalarFormatter())
+    axes.grid(which="both", alpha=0.3)
+    finish(figure, f"Input-referred noise at dark, maximum gain, corner {corner}", folder, output)
+
+
+# THRESHOLD ERROR
+
+def figures_of_rows(config):
+    """Spec row name to figure, from a configuration and the files it includes.
+
+    Included files are named from the project's root, as signoff reads them, so this runs from there.
+    """
+    found, pending = {}, [Path(config)]
+    while pending:
+        path = pending.pop()
+        try:
+            settings = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CurveError(f"cannot read {path}: {error}") from None
+        included = settings.get("include", [])
+        pending += [Path(name) for name in ([included] if isinstance(included, str) else included)]
+        for row in settings.get("spec", []):
+            found[row.get("name")] = row.get("figure")
+    return found
+
+
+def read_values(path):
+    """(row, where, value, unit) of every line of a values.csv that signoff wrote."""
+    try:
+        with open(path, newline="") as stream:
+            lines = list(csv.reader(stream))
+    except OSError as error:
+        raise CurveError(f"cannot read {path}: {error}") from None
+    if not lines or lines[0] != VALUES_HEADER:
+        raise CurveError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+    result = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            row, where, value, unit, _ = line
+            result.append((row, where, float(value), unit))
+        except ValueError:
+            raise CurveError(f"{path}:{number}: not a row of five fields with a number") from None
+    return result
+
+
+def threshold_samples(values, rows, figure):
+    """Value and unit of each run of figure; rows that share the figure give the same runs once."""
+    named = {row for row, name in rows.items() if name == figure}
+    if not named:
+        raise CurveError(f"no row of the configuration has the figure {figure}")
+    found, units = {}, set()
+    for row, where, value, unit in values:
+        if row in named:
+            if found.setdefault(where, value) != value:
+                raise CurveError(f"{figure} has two values at {where}")
+            units.add(unit)
+    if not found:
+        raise CurveError(f"the values hold no run of {figure} (rows {', '.join(sorted(named))})")
+    if len(units) != 1:
+        raise CurveError(f"{figure} has units {sorted(units)}")
+    return found, units.pop()
+
+
+def threshold(values_file, config, output, wanted=THRESHOLD_FIGURES):
+    values, rows = read_values(values_file), figures_of_rows(config)
+    samples = {figure: threshold_samples(values, rows, figure) for figure in wanted}
+    units = {unit for _, unit in samples.values()}
+    if len(units) != 1:
+        raise CurveError(f"the figures have different units: {sorted(units)}")
+
+    figure, (axes,) = figure_and_axes()
+    everything = np.concatenate([list(found.values()) for found, _ in samples.values()])
+    edges = np.histogram_bin_edges(everything, bins=min(30, max(8, len(everything) // 4)))
+    corners = set()
+    for name, (found, _) in samples.items():
+        corners |= {where.split()[0] for where in found}
+        axes.hist(list(found.values()), bins=edges, alpha=0.6, label=f"{name}, {len(found)} runs")
+    axes.set_xlabel(f"threshold error ({units.pop()})")
+    axes.set_ylabel("runs")
+    axes.yaxis.set_major_locator(ticker.MaxNLocator(integer=True))
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    finish(figure, f"Threshold error after calibration, corner {', '.join(sorted(corners))}",
+           Path(values_file).parent, output)
+
+
+# LAYOUT
+
+LAYERS = [(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (86, 20), (89, 44), (67, 20), (68, 20), (69, 20)]
+
+
+def layout(gds, output):
+    import klayout.db as db
+    import klayout.lay as lay
+
+    if not Path(gds).is_file():
+        raise CurveError(f"no layout {gds}")
+    if "PDK_ROOT" not in os.environ:
+        raise CurveError("PDK_ROOT is not set, so the kit's layer colours cannot be read")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    index = view.load_layout(str(gds), True)
+    view.max_hier()
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    shown = {db.LayerInfo(*pair).to_s() for pair in LAYERS}
+    node = view.begin_layers()
+    while not node.at_end():
+        current = node.current()
+        source = db.LayerInfo(current.source_layer, current.source_datatype).to_s()
+        current.visible = source in shown and current.source_cellview in (-1, index)
+        node.next()
+
+    cell = view.active_cellview().cell
+    box = cell.dbbox()
+    if box.empty() or box.width() <= 0 or box.height() <= 0:
+        raise CurveError(f"{gds}: the top cell {cell.name} is empty")
+
+    scale = min(560 / box.width(), 320 / box.height())
+    pixels = view.get_pixels_with_options(max(1, round(box.width() * scale)), max(1, round(box.height() * scale)),
+                                          1, 1, 0, box)
+    figure, (axes,) = figure_and_axes()
+    axes.imshow(mpimg.imread(io.BytesIO(pixels.to_png_data())), extent=(box.left, box.right, box.bottom, box.top),
+                interpolation="none")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    finish(figure, f"Layout of {cell.name}, {box.width():.1f} by {box.height():.1f} um", gds, output)
+
+
+# COMMAND LINE
+
+KINDS = {"eye": (eye, 1), "agc": (agc, 1), "noise": (noise, 2), "threshold": (threshold, 2), "layout": (layout, 1)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m taurx.curves")
+    parser.add_argument("kind", choices=KINDS)
+    parser.add_argument("files", nargs="+", metavar="INPUT... OUTPUT.png")
+    parser.add_argument("--figure", action="append", help="threshold: a figure to draw (default: both)")
+    args = parser.parse_args(argv)
+    function, inputs = KINDS[args.kind]
+    if len(args.files) != inputs + 1 or not args.files[-1].endswith(".png"):
+        parser.error(f"{args.kind} takes {inputs} input file(s) and an output .png")
+    if args.figure and args.kind != "threshold":
+        parser.error("--figure is for threshold only")
+    extra = {"wanted": args.figure} if args.figure else {}
+    try:
+        function(*args.files, **extra)
+    except CurveError as error:
+        print(f"curves: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -102,6 +102,7 @@ make sim        # whole channel at typical, 10 uA, and a plot of light, TIA outp
 make layout     # build/gds/NAME.gds for the limiter, trim DAC and StrongARM
 make test       # measurement tests, then signoff run on each configuration in signoff/, then the pending list
 make crossings  # each block's shortest bench at the corner crossings, outside CI
+make curves     # datasheet curves in doc/curves/ from the run folders of signoff run (RUN=build/signoff/taurx)
 ```
 
 `.ci/run` installs what the project uses and runs `make test`.
