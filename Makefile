@@ -4,7 +4,7 @@ DRAWN := limiter trim_dac strongarm
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl generated layout sim test pytest signoff pending clean cal-logic crossings curves FORCE
+.PHONY: all rtl generated layout sim test pytest signoff pending clean cal-logic crossings curves records FORCE
 
 all: rtl generated layout
 
@@ -101,6 +101,12 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# MODEL RECORDS, OUTSIDE CI
+# PWD at 10 uA over a PRBS-15 pattern from the model, fed by the model bench's block figures of a
+# signoff run at each corner. The results are recorded in the note "Model records".
+records:
+	$(PYTHON) -m taurx.records $(RUN) --corner tt --corner ss_cold --corner ss_hot --corner ff_cold
 
 # CORNER CROSSINGS, OUTSIDE CI
 # Each block's shortest bench at the crossings that the supply, temperature and process ranges

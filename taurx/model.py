@@ -50,16 +50,12 @@ def read_figures(text, names):
 
 def light(time_ns, bits, bit_ns=BIT_NS, edge_ns=EDGE_NS):
     """NRZ level 0 or 1 with linear edges centred on the bit boundaries."""
-    level = np.zeros_like(time_ns)
-    previous = 0
-    for index, bit in enumerate(list(bits) + [0]):
-        if bit == previous:
-            continue
-        boundary = index * bit_ns
-        ramp = np.clip((time_ns - boundary + edge_ns / 2) / edge_ns, 0.0, 1.0)
-        level += (bit - previous) * ramp
-        previous = bit
-    return level
+    sequence = np.concatenate([[0], np.asarray(bits), [0]])
+    changes = np.nonzero(np.diff(sequence))[0]
+    boundaries = changes * bit_ns
+    times = np.ravel(np.column_stack([boundaries - edge_ns / 2, boundaries + edge_ns / 2]))
+    levels = np.ravel(np.column_stack([sequence[changes], sequence[changes + 1]]))
+    return np.interp(time_ns, np.concatenate([[-edge_ns], times]), np.concatenate([[0], levels]))
 
 
 def tia_depth(time_ns, level, swing_mv, f0_hz, q):

@@ -102,3 +102,18 @@ def test_read_figures():
 def test_missing_or_garbled_figures_fail(text):
     with pytest.raises(ModelError):
         model.read_figures(text, ["swing_mv", "f0_hz"])
+
+
+# RECORDS
+
+def test_prbs15_has_its_period_and_balance():
+    from taurx.records import prbs15
+    bits = prbs15()
+    assert len(bits) == 32767 and bits.sum() == 16384
+    assert not np.array_equal(bits[:15], bits[1:16])
+
+
+def test_records_fail_on_a_missing_run(tmp_path):
+    from taurx import records
+    with pytest.raises(ModelError):
+        records.block_figures(tmp_path, "tt")
