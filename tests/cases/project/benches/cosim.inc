@@ -1,0 +1,1 @@
+.model fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fsm.vvp"]

@@ -1,0 +1,2 @@
+.subckt tia vdd vss in out
+.ends tia

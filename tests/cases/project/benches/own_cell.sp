@@ -1,0 +1,3 @@
+test deck: includes a leaf cell of its own
+.include benches/leaf.inc
+.end

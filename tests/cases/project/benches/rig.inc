@@ -1,0 +1,2 @@
+xdut vdd 0 out chip
+.include benches/cosim.inc
