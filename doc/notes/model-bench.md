@@ -1,0 +1,45 @@
+# Model bench
+
+The row model_agreement compares the error model's pulse-width distortion at 10 uA with the channel's own. The bench is the command `python3 -m taurx.model_bench`, which runs once a corner through signoff's header and netlist. Its decks are in benches/ (model_dc.sp, model_tia_step.sp, model_chain.sp), and the command puts the header, the netlist and the run's parameters after each deck's title line.
+
+## Block runs
+
+We feed the model from three short runs at the corner, and take nothing from the channel run.
+- The channel settles at 10 uA of DC light with the FSM pins at DC, as in benches/dc_rig.inc (cal low, loop closed). This gives the AGC gate vg, the level of dum_out and the regulated swing (dum_out - tia_out).
+- A TIA pair with its gate held at vg, the true TIA on the photodiode model and the dummy on its MIM capacitors, takes a light step from 0 to 10 uA with a 1.25 ns edge. f0 and Q come from `model.second_order_fit` on the depth, taken from its level before the step.
+- The limiter, trim DAC, SA1 and converter, connected as in spice/taurx.spice and fed by the bias block, see ideal sources in place of tia_out and dum_out. A DC sweep in 0.5 mV steps gives the depth at which out flips. A pattern of single bits and runs of two and seven, with the regulated swing as its depth and 1.25 ns edges, then gives the chain skew as the mean of the output width at vdd/2 less the input width at the flip level.
+
+The trim code is 144 (the zero-trim code 64 plus 80), as in dc_rig.inc. It puts the flip near the middle of the swing at both corners run so far, and the bench fails when the flip falls outside the swing.
+
+The threshold error after calibration will come from `calibrated_threshold` in taurx/yield_bench.py. Until that module is in the tree, the bench takes 0 mV and says so on stderr.
+
+The channel run is benches/channel.sp with ipk = 10u. ngspice does not expand $ROOT, so the command inlines every include that resolves inside the project and replaces $ROOT by the project root. It refuses an include that holds its own copy of a listed cell.
+
+## Hazards
+
+- The TIA step stopped with "Timestep too small" at the last time point at ss_hot when .tran had a maximum step, and at tt under Gear integration. The deck uses neither.
+- The chain transient stopped at a pattern edge with the trapezoidal rule at tt, so it uses Gear, as the channel bench does.
+- A run that ngspice aborts can still exit with 0 and leave a partial record, so the command also fails on "Error", "aborted" and "Timestep too small" in the log.
+
+## Results
+
+From `signoff sim signoff/taurx.toml model --corner tt,ss_hot -j 2` on commit f32e728, schematic with the limiter, trim DAC and StrongARM extracted. The runs are in build/signoff/taurx.sim.model/spec/model/. Both corners together took 20 min of wall time and 40 min of CPU time, nearly all of it in the two channel runs.
+
+| figure | tt | ss_hot |
+|---|---|---|
+| AGC gate vg (V) | 0.940 | 0.919 |
+| regulated swing (mV) | 73.41 | 69.50 |
+| step depth of the TIA pair (mV) | 73.48 | 69.62 |
+| f0 (MHz) | 142.4 | 150.0 |
+| Q | 0.759 | 0.653 |
+| flip level at code 144 (mV) | 36.25 | 35.25 |
+| chain skew, mean (ns) | +0.026 | -0.101 |
+| chain skew over the pulses (ns) | +0.024 to +0.027 | -0.109 to -0.094 |
+| threshold error (mV) | 0, not measured | 0, not measured |
+| model PWD, largest and smallest (ns) | +0.027, +0.025 | -0.101, -0.101 |
+| channel PWD, largest and smallest (ns) | +0.286, +0.177 | +1.982, -1.063 |
+| pwd_error_ns | -0.260, -0.152 | -2.083, +0.962 |
+
+The row is met at tt and missed at ss_hot. At ss_hot the channel's own widths wander with the AGC limit cycle (the note "AGC loop limit cycle"), which a linear model with a fixed swing cannot follow.
+
+With the decision at half the swing, a linear second-order TIA spreads the widths by under 1 ps at these f0 and Q, so the model's PWD is the chain skew alone until the threshold error is supplied. The channel at tt is 0.15 to 0.26 ns wider than that. Through the model, each mV of threshold error (crossing above the midpoint) adds 0.07 ns at tt, so +2 to +4 mV would cover the offset, but we have not measured it. The channel's own spread of 0.11 ns between its largest and smallest pulse is not in the model at all.
