@@ -19,27 +19,27 @@ The channel run is benches/channel.sp with ipk = 10u. ngspice does not expand $R
 
 - The TIA step stopped with "Timestep too small" at the last time point at ss_hot when .tran had a maximum step, and at tt under Gear integration. The deck uses neither.
 - The chain transient stopped at a pattern edge with the trapezoidal rule at tt, so it uses Gear, as the channel bench does.
+- The DC sweep of the chain goes through gmin stepping at nearly every point at ss_cold and ff_cold, so the chain run takes 7 and 14 min there against 6 min at tt.
 - A run that ngspice aborts can still exit with 0 and leave a partial record, so the command also fails on "Error", "aborted" and "Timestep too small" in the log.
 
 ## Results
 
-From `signoff sim signoff/taurx.toml model --corner tt,ss_hot -j 2` on commit f32e728, schematic with the limiter, trim DAC and StrongARM extracted. The runs are in build/signoff/taurx.sim.model/spec/model/. Both corners together took 20 min of wall time and 40 min of CPU time, nearly all of it in the two channel runs.
+From `signoff sim signoff/taurx.toml model --corner tt,ss_hot -j 2` and `--corner ss_cold,ff_cold -j 2` on commit f32e728, schematic with the limiter, trim DAC and StrongARM extracted. Each corner took 20 to 29 min of CPU time: about 10 s for the settled channel and the TIA step, 6 to 14 min for the chain and 13 to 16 min for the channel.
 
-| figure | tt | ss_hot |
-|---|---|---|
-| AGC gate vg (V) | 0.940 | 0.919 |
-| regulated swing (mV) | 73.41 | 69.50 |
-| step depth of the TIA pair (mV) | 73.48 | 69.62 |
-| f0 (MHz) | 142.4 | 150.0 |
-| Q | 0.759 | 0.653 |
-| flip level at code 144 (mV) | 36.25 | 35.25 |
-| chain skew, mean (ns) | +0.026 | -0.101 |
-| chain skew over the pulses (ns) | +0.024 to +0.027 | -0.109 to -0.094 |
-| threshold error (mV) | 0, not measured | 0, not measured |
-| model PWD, largest and smallest (ns) | +0.027, +0.025 | -0.101, -0.101 |
-| channel PWD, largest and smallest (ns) | +0.286, +0.177 | +1.982, -1.063 |
-| pwd_error_ns | -0.260, -0.152 | -2.083, +0.962 |
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| AGC gate vg (V) | 0.940 | 0.919 | 1.128 | 0.822 |
+| regulated swing (mV) | 73.41 | 69.50 | 62.81 | 78.32 |
+| step depth of the TIA pair (mV) | 73.48 | 69.62 | 62.86 | 78.37 |
+| f0 (MHz) | 142.4 | 150.0 | 130.7 | 153.9 |
+| Q | 0.759 | 0.653 | 0.930 | 0.648 |
+| flip level at code 144 (mV) | 36.25 | 35.25 | 32.75 | 37.25 |
+| chain skew, mean (ns) | +0.026 | -0.101 | +0.024 | +0.054 |
+| threshold error (mV) | 0, not measured | 0, not measured | 0, not measured | 0, not measured |
+| model PWD, largest and smallest (ns) | +0.027, +0.025 | -0.101, -0.101 | +0.029, +0.018 | +0.054, +0.053 |
+| channel PWD, largest and smallest (ns) | +0.286, +0.177 | +1.982, -1.063 | +0.450, +0.176 | +0.274, +0.110 |
+| pwd_error_ns | -0.260, -0.152 | -2.083, +0.962 | -0.421, -0.158 | -0.221, -0.057 |
 
-The row is met at tt and missed at ss_hot. At ss_hot the channel's own widths wander with the AGC limit cycle (the note "AGC loop limit cycle"), which a linear model with a fixed swing cannot follow.
+The row is met at tt and ff_cold, and missed at ss_hot and, by 0.02 ns, at ss_cold. At ss_hot the channel's own widths wander with the AGC limit cycle (the note "AGC loop limit cycle"), which a linear model with a fixed swing cannot follow.
 
-With the decision at half the swing, a linear second-order TIA spreads the widths by under 1 ps at these f0 and Q, so the model's PWD is the chain skew alone until the threshold error is supplied. The channel at tt is 0.15 to 0.26 ns wider than that. Through the model, each mV of threshold error (crossing above the midpoint) adds 0.07 ns at tt, so +2 to +4 mV would cover the offset, but we have not measured it. The channel's own spread of 0.11 ns between its largest and smallest pulse is not in the model at all.
+With the decision at half the swing, a linear second-order TIA hardly spreads the widths at these f0 and Q (11 ps at ss_cold, where Q is highest), so the model's PWD is almost the chain skew alone until the threshold error is supplied. The channel is 0.06 to 0.42 ns wider than that at the three corners without the limit cycle. Through the model, each mV of threshold error (crossing above the midpoint) adds 0.07 ns at tt, so a few mV would cover the offset, but we have not measured it. The channel's own spread of 0.11 to 0.27 ns between its largest and smallest pulse is not in the model.
