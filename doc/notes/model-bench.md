@@ -20,7 +20,7 @@ The channel run is benches/channel.sp with ipk = 10u. ngspice does not expand $R
 - The TIA step stopped with "Timestep too small" at the last time point at ss_hot when .tran had a maximum step, and at tt under Gear integration. The deck uses neither.
 - The chain transient stopped at a pattern edge with the trapezoidal rule at tt, so it uses Gear, as the channel bench does.
 - The DC sweep of the chain goes through gmin stepping at nearly every point at ss_cold and ff_cold, so the chain run takes 7 and 14 min there against 6 min at tt.
-- A run that ngspice aborts can still exit with 0 and leave a partial record, so the command also fails on "Error", "aborted" and "Timestep too small" in the log.
+- An aborted run leaves a partial record that still reads, so the command fails on "Error", "aborted" and "Timestep too small" in the log as well as on the exit code.
 
 ## Results
 
