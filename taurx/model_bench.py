@@ -9,6 +9,7 @@ import numpy as np
 from taurx import channel, measure, model
 from taurx.light import BIT_NS, pwl_points, pwl_text
 from taurx.model import ModelError
+from taurx.yield_bench import calibrated_threshold
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -142,14 +143,6 @@ def chain_skew(folder, header, netlist, swing_mv, dum_level, vdd, code=CHAIN_COD
 
 def threshold_error(folder, header, netlist, vdd):
     """Threshold error after calibration, crossing less midpoint (tia_out - dum_out), mV."""
-    try:
-        from taurx.yield_bench import calibrated_threshold
-    except ModuleNotFoundError as error:
-        if error.name != "taurx.yield_bench":
-            raise
-        print("model: taurx.yield_bench is not in this tree yet, so the threshold error is taken as 0 mV",
-              file=sys.stderr)
-        return 0.0
     return float(calibrated_threshold(folder, header, netlist, vdd)["error_mv"])
 
 

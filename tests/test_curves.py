@@ -79,8 +79,11 @@ def test_threshold_fails_on_an_absent_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     output = tmp_path / "threshold.png"
 
-    # The project's configuration has no row of yield.error_mv yet
-    assert main(["threshold", str(VALUES), "signoff/taurx.toml", str(output)]) == 1
+    # A configuration with no row of yield.error_mv
+    config = CASES / "threshold" / "config.toml"
+    without = config.read_text().replace('name = "yield_error"\nfigure = "yield.error_mv"', 'name = "other"\nfigure = "other.value"')
+    (tmp_path / "config.toml").write_text(without)
+    assert main(["threshold", str(VALUES), str(tmp_path / "config.toml"), str(output)]) == 1
     assert "yield.error_mv" in capsys.readouterr().err
     assert not output.exists()
 

@@ -1,6 +1,5 @@
 import subprocess
 import sys
-import types
 from pathlib import Path
 
 import numpy as np
@@ -126,21 +125,13 @@ def test_chain_distortion_is_output_width_less_input_width_at_the_flip_level():
 
 # THRESHOLD ERROR
 
-def test_threshold_error_is_zero_until_the_yield_bench_lands(monkeypatch, capsys):
-    monkeypatch.setitem(sys.modules, "taurx.yield_bench", None)
-    assert model_bench.threshold_error("folder", "header", "netlist", 1.8) == 0.0
-    assert "threshold error is taken as 0 mV" in capsys.readouterr().err
-
-
 def test_threshold_error_comes_from_the_yield_bench(monkeypatch):
     calls = []
-    module = types.ModuleType("taurx.yield_bench")
 
     def calibrated_threshold(folder, header, netlist, vdd):
         calls.append((folder, header, netlist, vdd))
         return {"error_mv": 1.5, "code": 141}
 
-    module.calibrated_threshold = calibrated_threshold
-    monkeypatch.setitem(sys.modules, "taurx.yield_bench", module)
+    monkeypatch.setattr(model_bench, "calibrated_threshold", calibrated_threshold)
     assert model_bench.threshold_error("folder", "header", "netlist", 1.8) == 1.5
     assert calls == [("folder", "header", "netlist", 1.8)]

@@ -38,7 +38,8 @@ All figures below are from the clean-clone CI run of commit 1a948b6 on this mach
 | bias settled after the supply ramp | 0.5 us | 0.17 us | startup | met |
 | calibration FSM bench and reset test | 0 failures, 0 unknowns | 0, 0 | cal_logic (Icarus) | met |
 | FSM through the stock flow | 0 violations, slack 0 ns or more | 0, +0.13 ns | cal_flow | met |
-| threshold yield and model agreement | 98%, 0.4 ns | model not built yet | | pending |
+| threshold yield from 100 DC samples, ss_cold | 98 passing | 50 passing, -1.21 to +4.11 mV (signoff sim on 84f1ab7) | yield (model searches on the channel at DC) | missed |
+| model PWD at 10 uA less the transistors' | within 0.4 ns | -2.08 to +0.96 ns at ss_hot, -0.42 ns at ss_cold, met at tt and ff_cold (signoff sim on f32e728, threshold error 0) | model | missed |
 
 The threshold budget is split into lines, each with a bench of its own at every corner and a stretch row (budget_*):
 
@@ -87,7 +88,7 @@ The three layouts, drawn by layout/render.py from the built GDS:
 | layout/ | one klayout.db script each for the limiter, trim DAC and StrongARM, and the PNG renderer |
 | rtl/ | the calibration FSM, its d_cosim wrapper and its self-checking bench |
 | benches/ | ngspice testbenches, one per figure group |
-| taurx/ | Python measurement code for the benches, the light pattern generator and the flow report reader |
+| taurx/ | Python measurement code for the benches, the error model (model.py) with its two command benches (model_bench.py, yield_bench.py) and records, the light pattern generator, the datasheet curves and the flow report reader |
 | flow/ | the stock OpenROAD flow set-up for the FSM |
 | signoff/ | the channel's sign-off configuration with the locked limits, one configuration of kind analog for each drawn block, the corner-crossing configuration and the pending list |
 | doc/ | design review table and design notes |
@@ -103,6 +104,7 @@ make layout     # build/gds/NAME.gds for the limiter, trim DAC and StrongARM
 make test       # measurement tests, then signoff run on each configuration in signoff/, then the pending list
 make crossings  # each block's shortest bench at the corner crossings, outside CI
 make curves     # datasheet curves in doc/curves/ from the run folders of signoff run (RUN=build/signoff/taurx)
+make records    # the model's PWD at 10 uA over PRBS-15 from the model bench's block figures of a run, outside CI
 ```
 
 `.ci/run` installs what the project uses and runs `make test`.
