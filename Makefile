@@ -58,7 +58,7 @@ RUN ?= build/signoff/taurx
 WORST ?= ss_hot
 THRESHOLD_FIGURES ?= threshold.error_mv yield.error_mv
 CURVES := $(foreach corner,tt $(WORST),$(foreach ipk,10u 500u,doc/curves/eye_$(corner)_ipk_$(ipk).png)) \
-	doc/curves/agc_tt_ipk_500u.png $(DRAWN:%=doc/curves/layout_%.png) doc/curves/noise_tt.png \
+	doc/curves/agc_tt_ipk_500u.png doc/curves/noise_tt.png \
 	doc/curves/threshold.png
 
 curves: $(CURVES)
@@ -78,11 +78,6 @@ doc/curves/noise_%.png: FORCE
 doc/curves/threshold.png: FORCE
 	@rm -f $@ && mkdir -p $(@D)
 	$(PYTHON) -m taurx.curves threshold $(RUN)/spec/values.csv signoff/taurx.toml $@ $(THRESHOLD_FIGURES:%=--figure %)
-
-# The layout curves need matplotlib as well as KLayout, which $(LAYOUT_PYTHON) may lack.
-doc/curves/layout_%.png: build/gds/%.gds FORCE
-	@rm -f $@ && mkdir -p $(@D)
-	$(PYTHON) -m taurx.curves layout $< $@
 
 FORCE:
 

@@ -3,7 +3,6 @@
 import argparse
 import csv
 import io
-import os
 import re
 import sys
 import tomllib
@@ -14,7 +13,6 @@ import numpy as np
 from PIL import Image, PngImagePlugin
 
 matplotlib.use("Agg")
-import matplotlib.image as mpimg  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 import matplotlib.ticker as ticker  # noqa: E402
 
@@ -258,53 +256,9 @@ def threshold(values_file, config, output, wanted=THRESHOLD_FIGURES):
            Path(values_file).parent, output)
 
 
-# LAYOUT
-
-LAYERS = [(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (86, 20), (89, 44), (67, 20), (68, 20), (69, 20)]
-
-
-def layout(gds, output):
-    import klayout.db as db
-    import klayout.lay as lay
-
-    if not Path(gds).is_file():
-        raise CurveError(f"no layout {gds}")
-    if "PDK_ROOT" not in os.environ:
-        raise CurveError("PDK_ROOT is not set, so the kit's layer colours cannot be read")
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    index = view.load_layout(str(gds), True)
-    view.max_hier()
-    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-    shown = {db.LayerInfo(*pair).to_s() for pair in LAYERS}
-    node = view.begin_layers()
-    while not node.at_end():
-        current = node.current()
-        source = db.LayerInfo(current.source_layer, current.source_datatype).to_s()
-        current.visible = source in shown and current.source_cellview in (-1, index)
-        node.next()
-
-    cell = view.active_cellview().cell
-    box = cell.dbbox()
-    if box.empty() or box.width() <= 0 or box.height() <= 0:
-        raise CurveError(f"{gds}: the top cell {cell.name} is empty")
-
-    scale = min(560 / box.width(), 320 / box.height())
-    pixels = view.get_pixels_with_options(max(1, round(box.width() * scale)), max(1, round(box.height() * scale)),
-                                          1, 1, 0, box)
-    figure, (axes,) = figure_and_axes()
-    axes.imshow(mpimg.imread(io.BytesIO(pixels.to_png_data())), extent=(box.left, box.right, box.bottom, box.top),
-                interpolation="none")
-    axes.set_xlabel("x (um)")
-    axes.set_ylabel("y (um)")
-    finish(figure, f"Layout of {cell.name}, {box.width():.1f} by {box.height():.1f} um", gds, output)
-
-
 # COMMAND LINE
 
-KINDS = {"eye": (eye, 1), "agc": (agc, 1), "noise": (noise, 2), "threshold": (threshold, 2), "layout": (layout, 1)}
+KINDS = {"eye": (eye, 1), "agc": (agc, 1), "noise": (noise, 2), "threshold": (threshold, 2)}
 
 
 def main(argv=None):

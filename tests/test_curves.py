@@ -39,7 +39,6 @@ def test_missing_files_fail(tmp_path, capsys):
     assert main(["eye", str(tmp_path / "channel.txt"), str(output)]) == 1
     assert main(["noise", str(NOISE / "noise_density.txt"), str(tmp_path / "transimpedance.txt"), str(output)]) == 1
     assert main(["threshold", str(tmp_path / "values.csv"), "signoff/taurx.toml", str(output)]) == 1
-    assert main(["layout", str(tmp_path / "limiter.gds"), str(output)]) == 1
     assert not output.exists()
     assert "cannot read" in capsys.readouterr().err
 
@@ -98,13 +97,3 @@ def test_threshold_fails_on_an_absent_figure(tmp_path, monkeypatch, capsys):
     assert drawn(output)
 
 
-def test_layout_curve(tmp_path):
-    import klayout.db as db
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("block")
-    cell.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 20_000, 8_000))
-    layout.write(str(tmp_path / "block.gds"))
-    assert main(["layout", str(tmp_path / "block.gds"), str(tmp_path / "block.png")]) == 0
-    assert drawn(tmp_path / "block.png")

@@ -2,7 +2,7 @@
 
 The curves in this folder are drawn by taurx/curves.py from the run folders that signoff leaves behind. `make curves` draws all of them from the folder of a full `signoff run signoff/taurx.toml`, which is build/signoff/taurx. Each run folder is build/signoff/taurx/spec/BENCH/POINT, where POINT is the corner followed by the swept conditions (tt_ipk_10u, ss_hot_ipk_500u). `signoff sim` puts its runs in build/signoff/taurx.sim.BENCH/spec in the same way. Every picture names its corner in the title and its run folder in the footer.
 
-Note that the PNGs committed now are drafts. The eye and AGC curves come from `signoff sim signoff/taurx.toml channel --corner tt --at ipk=10u,500u` and the noise curve from `signoff sim signoff/taurx.toml noise --corner tt`, both on the schematic of the analog blocks with the drawn core extracted. They will be replaced from the folders of a full CI run, which also gives the worst corner. The threshold histogram is missing because no run holds it yet.
+Note that the PNGs committed now are drafts. The eye and AGC curves come from `signoff sim signoff/taurx.toml channel --corner tt --at ipk=10u,500u` and the noise curve from `signoff sim signoff/taurx.toml noise --corner tt`, both on the schematic of the analog blocks with the drawn core extracted. They will be replaced from the folders of a full CI run, which also gives the worst corner.
 
 | curve | file | drawn from |
 |---|---|---|
@@ -10,8 +10,7 @@ Note that the PNGs committed now are drafts. The eye and AGC curves come from `s
 | AGC acquisition, 3.1 to 4.2 us | agc_tt_ipk_500u.png | the same record (columns agc_gate, tia, dum, light) |
 | input-referred noise density at dark | noise_tt.png | spec/noise/tt/noise_density.txt and transimpedance.txt, written by benches/noise.sp |
 | threshold error histogram | threshold.png | spec/values.csv, with signoff/taurx.toml to find the rows of each figure |
-| limiter, trim DAC and StrongARM layouts | layout_NAME.png | build/gds/NAME.gds, built by `make layout` |
 
-The corners are tt and the worst one, which is ss_hot by default (`make curves WORST=ss_cold`). The threshold histogram takes threshold.error_mv and yield.error_mv, and fails while the yield bench does not exist. Until then, `make curves THRESHOLD_FIGURES=threshold.error_mv` draws it from the threshold bench alone.
+The corners are tt and the worst one, which is ss_hot by default (`make curves WORST=ss_cold`). The threshold histogram takes threshold.error_mv (the transistor samples of the threshold bench) and yield.error_mv (the yield bench's 100 DC samples). The layouts are drawn by layout/render.py into doc/.
 
 A curve whose input is missing, or holds a line that cannot be read, fails with a message and leaves no picture. The noise density is referred to the input point by point, by the transimpedance of an AC sweep at the same frequencies, so it is not the 1 MHz transimpedance that in_rms_ua uses.
