@@ -4,7 +4,7 @@ DRAWN := limiter trim_dac strongarm
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl generated layout sim test pytest signoff pending clean cal-logic crossings curves records FORCE
+.PHONY: all rtl generated layout sim test pytest signoff pending clean cal-logic crossings curves records datasheet FORCE
 
 all: rtl generated layout
 
@@ -78,6 +78,15 @@ doc/curves/noise_%.png: FORCE
 doc/curves/threshold.png: FORCE
 	@rm -f $@ && mkdir -p $(@D)
 	$(PYTHON) -m taurx.curves threshold $(RUN)/spec/values.csv signoff/taurx.toml $@ $(THRESHOLD_FIGURES:%=--figure %)
+
+# The characterisation table of the same run, one column a corner. RUN_NAME says which run it was.
+RUN_NAME ?= the run in $(RUN)
+
+doc/characterisation.md: FORCE
+	$(PYTHON) -m taurx.characterisation $(RUN)/spec/values.csv "$(RUN_NAME)" > $@.new
+	mv $@.new $@
+
+datasheet: curves doc/characterisation.md
 
 FORCE:
 

@@ -43,3 +43,20 @@ From `signoff sim signoff/taurx.toml model --corner tt,ss_hot -j 2` and `--corne
 The row is met at tt and ff_cold, and missed at ss_hot and, by 0.02 ns, at ss_cold. At ss_hot the channel's own widths wander with the AGC limit cycle (the note "AGC loop limit cycle"), which a linear model with a fixed swing cannot follow.
 
 With the decision at half the swing, a linear second-order TIA hardly spreads the widths at these f0 and Q (11 ps at ss_cold, where Q is highest), so the model's PWD is almost the chain skew alone until the threshold error is supplied. The channel is 0.06 to 0.42 ns wider than that at the three corners without the limit cycle. Through the model, each mV of threshold error (crossing above the midpoint) adds 0.07 ns at tt, so a few mV would cover the offset, but we have not measured it. The channel's own spread of 0.11 to 0.27 ns between its largest and smallest pulse is not in the model.
+
+## Attempts on model_agreement
+
+Three versions of the model were compared with the channel runs above. The block figures and the channel PWD are those of the runs on f32e728; attempts 2 and 3 were computed from them by a scratch script that is not in the tree, with the extra inputs named below.
+
+| corner | 1: second order, decision at half the swing | 2: with the DC threshold error | 3: 2 with the TIA's static compression |
+|---|---|---|---|
+| tt | -0.260, -0.152 | -0.229, -0.120 | -0.191, -0.083 |
+| ss_hot | -2.083, +0.962 | -2.054, +0.992 | -1.979, +1.067 |
+| ss_cold | -0.421, -0.158 | -0.382, -0.119 | -0.313, -0.049 |
+| ff_cold | -0.221, -0.057 | -0.229, -0.065 | -0.208, -0.043 |
+
+- Attempt 1 is the bench as first committed, with the threshold error at 0 mV.
+- Attempt 2 adds the threshold error of `calibrated_threshold` on the same header and cells, nominal devices: +0.45, +0.38, +0.51 and -0.13 mV at tt, ss_hot, ss_cold and ff_cold. This is the bench as it now stands.
+- Attempt 3 also passes the light through the TIA pair's DC transfer at the settled gate before the second-order response (a DC sweep of 0 to 10 uA in 0.1 uA steps on the deck of the TIA step). Half the swing falls at 0.478, 0.456, 0.461 and 0.487 of the peak current, so the '1's widen by about 0.05 to 0.1 ns. It is not in the bench yet.
+
+None of them follows ss_hot, where the channel's own widths spread over 3 ns with the AGC limit cycle. At the other corners the model stays 0.04 to 0.4 ns narrower than the channel, and its widest and narrowest pulse differ by under 0.02 ns against 0.11 to 0.27 ns in the channel. The rest of that spread is likely the AGC gate's pattern dependence, which a model with a fixed gate does not have.
