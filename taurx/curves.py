@@ -50,7 +50,8 @@ def figure_and_axes(rows=1):
 
 
 def finish(figure, title, source, output):
-    figure.suptitle(title, fontsize=11)
+    # A corner with its passives named runs past the width at 11 points
+    figure.suptitle(title, fontsize=11 if len(title) <= 64 else 9)
     figure.text(0.01, 0.01, f"from {source}, drawn by taurx.curves", fontsize=7, color="dimgray")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
 

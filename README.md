@@ -19,7 +19,7 @@ The circuits are hand-written SPICE on the kit's 1.8 V devices, res_high_po and 
 
 ## Results
 
-All figures below are from the clean-clone CI run of commit 1a948b6 on this machine (8 cores, 4436 s of wall time for the whole of .ci/run), which ended in SIGNOFF OPEN with every failing item on the pending list. Everything is schematic simulation in ngspice, with the limiter, trim DAC and StrongARM taken from their extracted layouts (Magic, capacitance only). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). Each CI run writes its own table to build/signoff/taurx/spec/table.md, and what is open is listed with its figure in signoff/pending.
+All figures below are from the clean-clone CI run of commit 50de71e on this machine (8 cores), which ended in SIGNOFF OPEN with every failing item on the pending list; the channel, threshold, ripple, loops, limiter and budget rows came out as in the run of 1a948b6. Everything is schematic simulation in ngspice, with the limiter, trim DAC and StrongARM taken from their extracted layouts (Magic, capacitance only), except the rows marked model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). Each CI run writes its own table to build/signoff/taurx/spec/table.md, and what is open is listed with its figure in signoff/pending. The datasheet (doc/datasheet.md) gives the channel's use, its characteristics and curves from the same run.
 
 | row | limit | figure, worst over the corners | bench | status |
 |---|---|---|---|---|
@@ -38,8 +38,8 @@ All figures below are from the clean-clone CI run of commit 1a948b6 on this mach
 | bias settled after the supply ramp | 0.5 us | 0.17 us | startup | met |
 | calibration FSM bench and reset test | 0 failures, 0 unknowns | 0, 0 | cal_logic (Icarus) | met |
 | FSM through the stock flow | 0 violations, slack 0 ns or more | 0, +0.13 ns | cal_flow | met |
-| threshold yield from 100 DC samples, ss_cold | 98 passing | 50 passing, -1.21 to +4.11 mV (signoff sim on 84f1ab7) | yield (model searches on the channel at DC) | missed |
-| model PWD at 10 uA less the transistors' | within 0.4 ns | -2.08 to +0.96 ns at ss_hot, -0.42 ns at ss_cold, met at tt and ff_cold (signoff sim on f32e728, threshold error 0) | model | missed |
+| threshold yield from 100 DC samples, ss_cold (model) | 98 passing | 50 passing, -1.21 to +4.11 mV | yield (model searches on the channel at DC) | missed |
+| model PWD at 10 uA less the transistors' (model) | within 0.4 ns | -2.05 and +0.99 ns at ss_hot; -0.38 to -0.07 ns at the other corners | model | missed at ss_hot |
 
 The threshold budget is split into lines, each with a bench of its own at every corner and a stretch row (budget_*):
 
@@ -104,6 +104,7 @@ make layout     # build/gds/NAME.gds for the limiter, trim DAC and StrongARM
 make test       # measurement tests, then signoff run on each configuration in signoff/, then the pending list
 make crossings  # each block's shortest bench at the corner crossings, outside CI
 make curves     # datasheet curves in doc/curves/ from the run folders of signoff run (RUN=build/signoff/taurx)
+make datasheet  # the curves and the characterisation table (doc/characterisation.md) of a run (RUN, RUN_NAME)
 make records    # the model's PWD at 10 uA over PRBS-15 from the model bench's block figures of a run, outside CI
 ```
 

@@ -51,3 +51,86 @@ The input must be dark from the rising edge of en until cal_done, because both s
 | 1 | cal_done asserted |
 
 Each trial bit is set on a rising edge of clk, strobed in the low phase and decided at the next rising edge. While cal is high both DACs carry a half-LSB current toward the lower code, so each search ends on the code nearest its null. After release the AGC returns to maximum gain in about 0.5 us.
+
+## Electrical characteristics
+
+All figures are from the clean-clone CI run of 50de71e (`.ci/run`, signoff run on every configuration). Every channel-level bench simulated the limiter, trim DAC and StrongARM from their extracted layouts (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads, in ngspice. Rows marked model come from the error model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). The whole table, one column a corner, is in the characterisation table (doc/characterisation.md), generated from the run's values.
+
+| parameter | condition | figure | limit | met |
+|---|---|---|---|---|
+| bit errors, PRBS-7 | 10 and 500 uA, every corner | 0 | 0 | yes |
+| pulse-width distortion | 10 uA, tt, ss_cold, ff_cold | +0.11 to +0.45 ns | within 1.5 ns | yes |
+| pulse-width distortion | 10 uA, ss_hot | -1.06 to +1.98 ns | within 1.5 ns | no |
+| pulse-width distortion | 500 uA, every corner | -0.55 to +0.76 ns | within 1.5 ns | yes |
+| AGC settled within 5% of Vsw | 500 uA | not settled in the 2.7 us record | 1 us | no |
+| calibration time after en | every corner | 2.55 us | 3 us | yes |
+| supply current | tt, 10 and 500 uA | 5.06 to 5.32 mA | 8 mA | yes |
+| threshold error after calibration | ss_cold, 20 samples | -0.35 to +3.09 mV | within 1 mV | no |
+| threshold error before trim | ss_cold, 20 samples | -4.66 to +5.77 mV | reported | |
+| threshold yield (model searches at DC) | ss_cold, 100 samples | 50 within 1 mV | 98 | no |
+| input noise, 1 kHz to 200 MHz (.noise estimate) | every corner | 0.054 to 0.060 uA rms | 0.15 (stretch 0.08) | yes |
+| PWD added by 100 mV, 1 MHz ripple | 10 uA | 0.32 to 0.92 ns, 2.75 ns at ss_hot | 1 ns | no |
+| model PWD less the transistors' | 10 uA, tt, ss_cold, ff_cold | -0.38 to -0.07 ns | within 0.4 ns | yes |
+| model PWD less the transistors' | 10 uA, ss_hot | -2.05 and +0.99 ns | within 0.4 ns | no |
+| TIA overshoot, loop closed | 10, 100, 500 uA | 0.4 to 91.4% | 15% | no |
+| AGC control overshoot | +-20% steps | 8.7 to 3309% | 20% | no |
+| bias settled after the supply ramp | 100 ns and 100 us ramps | 0.17 us | 0.5 us | yes |
+| out edges before the first light | every corner | 0 | 0 | yes |
+
+![Eye at tt, 10 uA](curves/eye_tt_ipk_10u.png) ![Eye at ss_hot, 10 uA](curves/eye_ss_hot_ipk_10u.png)
+
+![Eye at tt, 500 uA](curves/eye_tt_ipk_500u.png) ![Eye at ss_hot, 500 uA](curves/eye_ss_hot_ipk_500u.png)
+
+ss_hot is the worst corner for PWD at 10 uA. The '1' levels there spread with the AGC gate's limit cycle.
+
+![AGC acquisition of the first 500 uA pulse at tt](curves/agc_tt_ipk_500u.png)
+
+The first 500 uA pulse drives the TIA about 0.5 V deep at maximum gain, and the gate rises for about 0.3 us before the swing comes back near Vsw.
+
+![Input noise density at tt](curves/noise_tt.png)
+
+![Threshold error over the threshold bench's 20 transistor samples and the yield bench's 100 DC samples](curves/threshold.png)
+
+The threshold bench runs the real calibration in a transient, and the yield bench runs the model's searches on the channel at DC. Both are at ss_cold on the same kind of netlist.
+
+## Calibration logic
+
+The FSM's self-checking bench and reset test ran in Icarus with 0 failures and 0 unknowns. The stock OpenROAD flow on sky130hd placed and routed it with no violation:
+
+| figure | slow (ss, 100 C, 1.60 V) | fast (ff, -40 C, 1.95 V) |
+|---|---|---|
+| worst setup slack | 43.14 ns | 44.00 ns |
+| worst hold slack | 1.374 ns | 0.131 ns |
+
+The netlist has 328 cells (fill excluded) on a core of 5237.5 um2, one netlist for both corners.
+
+## Drawn core
+
+| block | row on the block alone | figure on the extracted netlist | area |
+|---|---|---|---|
+| limiter | gain 40 dB or more | 40.14 dB at ss_hot | 4869 um2 |
+| trim DAC | DNL 0.25 LSB or less | 0.0031 LSB | 53861 um2 |
+| StrongARM | offset 6 mV rms or less, 20 samples at ss_cold | 3.82 mV rms | 439 um2 |
+
+![Limiter](layout_limiter.png) ![Trim DAC](layout_trim_dac.png) ![StrongARM](layout_strongarm.png)
+
+## Model
+
+The error model (taurx/model.py) gives the pulse-width distortion at 10 uA from the TIA's second-order step, fitted at the gate that the AGC settles to at 10 uA, the regulated swing, the threshold error after calibration and the skew of the limiter and converter. Its figures come from block runs that the model bench makes at each corner. The threshold error is found by the yield bench's searches: the FSM's SAR, taken by the model, runs on the channel at DC, with one operating point a trial, and the decision is then found in a DC light sweep. The yield bench draws one mismatch sample a run and takes its SA1, SA2 and converter offsets from instances of their own. Its searches see the comparators' offsets and the DC state of the detectors, but not the true detector's error on pulses or any decision noise. The model has no noise term yet.
+
+`make records` runs the model over PRBS-15 at each corner with the block figures of a run.
+
+## Not met and not run
+
+Every unmet row is listed with its figure and reason in signoff/pending, and the reasons and attempts are in the design notes. In short:
+
+- The AGC loop limit-cycles, which sets the misses of PWD at 10 uA and ripple at ss_hot, AGC settling, both stability rows, and model agreement at ss_hot.
+- The calibrated threshold stands +0.9 mV above the midpoint on average at ss_cold, mostly the regulated swing above Vsw after the AGC search, so both the 20-sample row and the 100-sample yield miss.
+- The limiter bandwidth on the extracted netlist is 164 MHz at ss_hot against 250.
+
+Not run or not built:
+
+- The model has no noise term, and the yield's searches no decision noise.
+- PWD against peak current from 10 to 500 uA was not drawn. The model bench fits the TIA at 10 uA only, and the channel runs at 10 and 500 uA alone.
+- The trim DAC over every code with mismatch and the AGC over the whole input range have no model record.
+- The photodiode leakage-sink loop and the missing-pulse flag are later work.
