@@ -2,7 +2,7 @@ yield offsets: SA1, SA2 and the converter of one mismatch sample
 * The command bench taurx.yield_bench puts the corner's header and cells ahead of this deck. The
 * comparators are instances of their own, drawn from the same mismatch as those in the channel.
 .param vcm=0.475 tper=10n
-.param center1=0 center2=0 width=20m nstrobe=40 tri=20m
+.param center1=0 center2=0 width=20m nstrobe=20 tri=20m
 .csparam center1={center1}
 .csparam center2={center2}
 .csparam width={width}
@@ -53,8 +53,9 @@ cload out 0 50f
 
 .control
 * ONE RAMP
-* 1 mV steps over +-20 mV, five sigma of either comparator. The 0.05 ns step moves a found SA
-* offset by up to about 1 mV against the strongarm bench's finer search. SA1 and the converter sit
+* 2 mV steps over +-20 mV, five sigma of either comparator, so a found SA offset is within 1 mV of
+* the step's centre. The 0.05 ns step moves it by up to about 1 mV more against the strongarm
+* bench's finer search. SA1 and the converter sit
 * behind the limiter's gain of about 100 and SA2 behind the preamp's of about 20, so either shows
 * at the TIA output as a few tens of uV at most. An offset outside the window, or a converter that
 * never flips, is printed as 99 mV.

@@ -18,3 +18,7 @@ The same 0.8 us copy of the detector bench took 109 s with KLU instead of the de
 The clean-clone CI run of 1a948b6 (`.ci/run`, this machine, 8 cores) took 4436 s of wall time, against an aim of 30 minutes (5125 s for ec3ad50). A machine with 2 cores was not measured; scaled by the cores it would take well over the 120 minutes that CI allows.
 
 Before the drawn core, one channel run took about 4 CPU minutes at tt with the schematic DAC (11.7 before its units became fingers of shared devices), and the whole CI took 979 to 1170 s of wall time on 8 cores.
+
+## The CI limit
+
+The CI of 66b184a, which added the model and yield benches and the planted fault dac_bit6_half_weight, did not finish inside the 7200 s that CI allows; it was stopped after the taurx configuration had printed its verdict. The clean-clone CI of 50de71e on this machine took 7597 s (673 CPU minutes): 4308 s for the taurx spec group and 3164 s for its faults group, almost all of it the planted fault, which reruns threshold_yield's 100 samples two at a time. The yield bench cost about 61 CPU s a sample against 6 in the plan. The note "Yield bench: the searches on the channel at DC" gives the cause and the fix, which brings a sample to about 29 CPU s at -j 8 (`signoff sim`, 100 samples, 48 CPU minutes) with the same 100 figures. The spec group's other benches are unchanged.
