@@ -116,7 +116,7 @@ The netlist has 328 cells (fill excluded) on a core of 5237.5 um2, one netlist f
 
 ## Model
 
-The error model (taurx/model.py) gives the pulse-width distortion at 10 uA from the TIA's second-order step, fitted at the gate that the AGC settles to at 10 uA, the regulated swing, the threshold error after calibration and the skew of the limiter and converter. Its figures come from block runs that the model bench makes at each corner. The threshold error is found by the yield bench's searches: the FSM's SAR, taken by the model, runs on the channel at DC, with one operating point a trial, and the decision is then found in a DC light sweep. The yield bench draws one mismatch sample a run and takes its SA1, SA2 and converter offsets from instances of their own. Its searches see the comparators' offsets and the DC state of the detectors, but not the true detector's error on pulses or any decision noise. The model has no noise term yet.
+The error model (taurx/model.py) gives the pulse-width distortion at 10 uA from the TIA's second-order step, fitted at the gate that the AGC settles to at 10 uA, the regulated swing, the threshold error after calibration and the skew of the limiter and converter. Its figures come from block runs that the model bench makes at each corner. The threshold error is found by the yield bench's searches: the FSM's SAR, taken by the model, runs on the channel at DC, with one operating point a trial. After the release the AGC loop settles at 10 uA, vg is held there as the integrator holds it over a pattern, and the decision is found by a search of operating points on the light. The yield bench draws one mismatch sample a run and takes its SA1, SA2 and converter offsets from instances of their own. Its searches see the comparators' offsets and the DC state of the detectors, but not the true detector's error on pulses or any decision noise. The model has no noise term yet.
 
 `make records` runs the model over PRBS-15 at each corner with the block figures of a run.
 
