@@ -76,10 +76,6 @@ def finish_offsets(folder, process):
     return found
 
 
-def offsets(folder, header, netlist):
-    return finish_offsets(folder, start_offsets(folder, header, netlist))
-
-
 # CHANNEL AT DC
 
 LOGIC_BUFFERS = ("xbt", "xba", "xbsa", "xbcal", "xbdone", "xbq")
@@ -235,7 +231,8 @@ class Channel:
         deck.write_text(self.deck.replace("\n.end\n", "\n.include yield_nodeset.sp\n.end\n"))
         if ".include yield_nodeset.sp" not in deck.read_text():
             raise ModelError("the channel deck has no .end line to put the nodesets before")
-        self.send([f"source {deck.name}"] + [f"alter {name} dc = {value}" for name, value in self.settings.items()])
+        self.send([f"source {deck.name}"]
+                  + [f"alter {name} dc = {value}" for name, value in self.settings.items()])
 
     def codes(self, prefix, code, bits):
         return {f"v{prefix}{index}": self.vdd * ((code >> index) & 1) for index in range(bits)}
@@ -257,8 +254,8 @@ CONVERTER = "v(xdut.lim_n) - v(xdut.lim_p)"
 def light_for(points, tia):
     """Light (uA) at which the TIA difference reaches tia, interpolated between the nearest points run.
 
-    The TIA difference falls as the light rises; the AGC compresses it, so the interpolation is
-    piecewise between neighbours and each new point sharpens it.
+    The TIA difference falls as the light rises; the interpolation is piecewise between
+    neighbours, so each new point sharpens it.
     """
     ordered = sorted(points, key=lambda point: point[0])
     for (light_a, tia_a, _), (light_b, tia_b, _) in zip(ordered, ordered[1:]):
@@ -273,9 +270,9 @@ def decision_point(channel, level, lit_ua):
     The search runs on the TIA difference, and the light for each aimed level is interpolated from
     the points already run. A calibrated threshold lies near the middle of the dark and lit levels,
     so that is the first aim; while both ends of the bracket sit on the limiter's rails the aim
-    stays there, or steps from the nearer end towards the crossing, doubling each time. Once an end is off the rails the
-    aim follows the steepest slope seen, and with both ends off it is regula falsi. Every step is
-    one operating point, and the count is bounded.
+    stays there, or steps from the nearer end towards the crossing, doubling each time. Once an
+    end is off the rails the aim follows the steepest slope seen, and with both ends off it is
+    regula falsi. Every step is one operating point, and the count is bounded.
     """
     points = []
 
