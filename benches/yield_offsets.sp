@@ -55,7 +55,8 @@ cload out 0 50f
 * ONE RAMP
 * 2 mV steps over +-20 mV, five sigma of either comparator, so a found SA offset is within 1 mV of
 * the step's centre. The 0.05 ns step moves it by up to about 1 mV more against the strongarm
-* bench's finer search. SA1 and the converter sit
+* bench's finer search. The converter's triangle spans the same 200 ns, twice as fast as with 40
+* strobes; averaging its two crossings cancels most of its delay. SA1 and the converter sit
 * behind the limiter's gain of about 100 and SA2 behind the preamp's of about 20, so either shows
 * at the TIA output as a few tens of uV at most. An offset outside the window, or a converter that
 * never flips, is printed as 99 mV.

@@ -15,9 +15,9 @@ from taurx.model import ModelError
 ROOT = Path(__file__).resolve().parent.parent
 CHAIN_RESET = 144             # zero-trim code plus k, held while the AGC search runs
 LIT_UA = 10.0
-DECISION_STEPS = 12
-DECISION_UA = 0.002
-DECISION_V = 0.002
+DECISION_STEPS = 12            # search points after dark and lit; the CI of 1c11d0c used at most 10
+DECISION_UA = 0.002            # a bracket this narrow in light ends the search, about 15 uV at the TIA
+DECISION_V = 0.002             # converter input this near its offset ends it, about 15 uV at the TIA
 DECISION_TIA_V = 20e-6          # a bracket this narrow at the TIA ends the search
 DECISION_STEP_V = 0.002        # first step of the aim away from the middle, at the TIA
 RAIL_V = 0.05                 # a node this near a rail gets no nodeset
@@ -107,7 +107,9 @@ def dc_top(text):
         if line.startswith(".ends"):
             # Nets left with only capacitors once the comparators are gone get a DC path.
             lines += [f"rfloat_{net} {net} vss 1g" for net in FLOATING]
-            # Over a pattern the 3 pF integrator holds the gain; the switch holds vg at DC.
+            # Over a pattern the 3 pF integrator holds the gain; the switch holds vg at DC. It is
+            # a bench element in place of that capacitor: vg is held at its DC value at 10 uA, so a
+            # gate that cycles on a pattern (note "AGC loop limit cycle") is not seen.
             lines.append("shold vg vg_hold hold vss hold_switch")
             line = ".ends taurx_dc"
         lines.append(line)
@@ -126,6 +128,8 @@ def channel_body(vdd):
                       "rpd pdi pdl 10",
                       "lpd pdl pd 1n",
                       "cpad pd 0 0.25p",
+                      # on at the hold pin's vdd at every corner, off at 0; 1 Ohm against the
+                      # integrator's microamps, 1 TOhm against its 3 pF
                       ".model hold_switch sw vt=0.9 vh=0 ron=1 roff=1e12"]
                      + pins + [top, f"xdut vdd 0 pd {PINS} taurx_dc", ".end"])
 
@@ -198,10 +202,14 @@ class Channel:
                 raise ModelError(f"ngspice: {line.strip()}")
         return lines
 
+    def alters(self, settings):
+        """Commands that set the given sources, which the channel keeps for its restarts."""
+        self.settings.update(settings)
+        return [f"alter {name} dc = {value}" for name, value in settings.items()]
+
     def point(self, settings, probes):
         """One operating point after the given pin and source values; the probes in volts."""
-        self.settings.update(settings)
-        commands = [f"alter {name} dc = {value}" for name, value in settings.items()] + ["op"]
+        commands = self.alters(settings) + ["op"]
         for index, probe in enumerate(probes):
             commands += [f"let probe{index} = {probe}", f"print probe{index}"]
         values = {}
@@ -213,8 +221,9 @@ class Channel:
             raise ModelError(f"no value printed for {probes}")
         return [values[index] for index in range(len(probes))]
 
-    def restart_near(self):
-        """Loads the channel again with the last operating point as its .nodeset, sources as they are.
+    def restart_near(self, settings=None):
+        """Loads the channel again with the last operating point as its .nodeset, sources as they are
+        with settings applied.
 
         Nodes within RAIL_V of a rail get none: they are mostly logic, the inverters behind the trim
         bits among them, which a trial flips, and Newton fails to flip a node held near its old
@@ -231,8 +240,9 @@ class Channel:
         deck.write_text(self.deck.replace("\n.end\n", "\n.include yield_nodeset.sp\n.end\n"))
         if ".include yield_nodeset.sp" not in deck.read_text():
             raise ModelError("the channel deck has no .end line to put the nodesets before")
-        self.send([f"source {deck.name}"]
-                  + [f"alter {name} dc = {value}" for name, value in self.settings.items()])
+        self.alters(settings or {})
+        # remcirc frees the circuit in use first; each load holds about 0.6 GB of mismatch models
+        self.send(["remcirc", f"source {deck.name}"] + self.alters(self.settings))
 
     def codes(self, prefix, code, bits):
         return {f"v{prefix}{index}": self.vdd * ((code >> index) & 1) for index in range(bits)}
@@ -312,6 +322,8 @@ def decision_point(channel, level, lit_ua):
             high = middle
         if high[0] - low[0] < DECISION_UA or low[1] - high[1] < DECISION_TIA_V or abs(middle[2]) < DECISION_V:
             break
+    else:
+        raise ModelError(f"the decision search did not close in {DECISION_STEPS} points")
     if max(abs(low[2]), abs(high[2])) < RAIL_SHARE * rail:
         share = -low[2] / (high[2] - low[2])
         return low[0] + share * (high[0] - low[0]), low[1] + share * (high[1] - low[1]), dark, lit
@@ -373,12 +385,9 @@ def calibrated_threshold(folder, header, netlist, vdd, comparators=None):
             # At the lit level the loop settles at DC as it does on a pattern's '1's. Over a pattern
             # the integrator then holds vg, so the dark level and the search run with vg held there;
             # a DC point with the loop closed at any other light would move the gain with it.
-            channel.send([f"alter vcal dc = 0"] + [f"alter {name} dc = {value}" for name, value in
-                                                    channel.codes("t", final, model.CHAIN_BITS).items()])
-            channel.settings.update({"vcal": 0, **channel.codes("t", final, model.CHAIN_BITS)})
+            channel.send(channel.alters({"vcal": 0, **channel.codes("t", final, model.CHAIN_BITS)}))
             held, = channel.point({"ilight": f"{LIT_UA}u"}, ["v(xdut.vg)"])
-            channel.settings.update({"vvg_hold": held, "vhold": vdd})
-            channel.restart_near()
+            channel.restart_near({"vvg_hold": held, "vhold": vdd})
 
             # LEVELS AND DECISION
             at, decision, dark, lit = decision_point(channel, offset("converter_mv") * 1e-3, LIT_UA)

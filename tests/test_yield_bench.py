@@ -94,3 +94,9 @@ def test_raw_point_fails_when_a_value_is_missing():
         yield_bench.read_raw_point(RAW.replace("\t-0.002\n", ""))
     with pytest.raises(ModelError):
         yield_bench.read_raw_point(RAW.replace("\t0.55", "\tnot"))
+
+
+def test_decision_point_fails_when_the_search_does_not_close(monkeypatch):
+    monkeypatch.setattr(yield_bench, "DECISION_STEPS", 1)
+    with pytest.raises(ModelError):
+        yield_bench.decision_point(LinearChannel(), 0.05, 10.0)
