@@ -24,3 +24,5 @@ Before the drawn core, one channel run took about 4 CPU minutes at tt with the s
 The CI of 66b184a, which added the model and yield benches and the planted fault dac_bit6_half_weight, did not finish inside the 7200 s that CI allows; it was stopped after the taurx configuration had printed its verdict. The clean-clone CI of 50de71e on this machine took 7597 s (673 CPU minutes): 4308 s for the taurx spec group and 3164 s for its faults group, almost all of it the planted fault, which reruns threshold_yield's 100 samples two at a time. The yield bench cost about 61 CPU s a sample against 6 in the plan. The note "Yield bench: the searches on the channel at DC" gives the cause and the fix, which brings a sample to about 29 CPU s at -j 8 (`signoff sim` of 53cb3e3's code, 100 samples, 48 CPU minutes) with the same 100 figures. The spec group's other benches are unchanged.
 
 The clean-clone CI of 1c11d0c (`.ci/run`, empty HOME, this machine, 8 cores) then took 5887 s of wall time and 607 CPU minutes, with exit 0: 4171 s for the taurx spec group, 1284 s for its faults group, of which the yield rerun under the planted fault took almost all, and the yield bench's 100 samples about 3100 s of run time in the spec group. The fault's 100 samples gave the same figures as before (0 of 100, -13.76 to +16.45 mV), and so did the 100 samples without it. That leaves about 22 minutes of the 120; the other benches' cost is as in the table above, and a machine with 2 cores would still take well over the limit.
+
+The clean-clone CI of f512757 (the yield bench with remcirc, otherwise the same benches) took 6576 s with exit 0: 4577 s for the taurx spec group and 1514 s for its faults. The benches that f512757 did not touch ran 15 to 50% slower than in the run of 1c11d0c (loops 4000 against 2670 s of run time, ripple 4804 against 4154, model 6232 against 5400), so the spread between runs on this machine is large, and about 10 minutes of the 120 remain. A run a little slower than this one would not fit. The next cut in CPU time has to come from the whole-channel benches (channel, threshold, ripple, model and loops), which hold about three quarters of the spec group.
