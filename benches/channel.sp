@@ -14,9 +14,10 @@ vdd_bench vdd_bench 0 pwl(0 0 100n {vdd})
 .save v(out) v(en) v(cal_done) v(xdut.cal) v(xdut.tia_out) v(xdut.dum_out) v(xdut.vg) v(xdut.xagc.tp) v(xdut.xagc.sa)
 + i(vlight) i(vdd)
 * Gear integration, because the trapezoidal rule collapsed the step to 1e-22 s at the first light
-* edge at the ss corners.
-.option method=gear
-.tran 0.1n 5.9u 0 0.1n
+* edge at the ss corners. KLU and a 0.5 ns step limit take about 60% off the run, with pulse widths
+* within 0.03 ns of the 0.1 ns default solver run (note "CPU time of the benches").
+.option method=gear klu
+.tran 0.1n 5.9u 0 0.5n
 
 .control
 run

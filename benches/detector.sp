@@ -14,7 +14,7 @@ ilong vdd_pd lsense pwl(0 0 2700n 0 2701n 10u 3500n 10u)
 .include benches/dc_rig.inc
 
 .save v(xdut.tia_out) v(xdut.dum_out) v(xdut.xagc.det_t) v(xdut.xagc.det_d)
-.option method=gear
+.option method=gear klu
 .tran 0.1n 3.5u 0 0.5n
 
 .control

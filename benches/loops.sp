@@ -16,13 +16,13 @@ iupper vdd_pd lsense pulse(0 {0.2*ipk} 3800.05n 1.25n 1.25n 98.75n 200n)
 * The whole channel with its bias block, limiter and trim DAC, its logic pins at DC and cal low.
 .include benches/dc_rig.inc
 
-* Gear integration, because the trapezoidal rule collapsed the step to 1e-22 s on light edges. The
-* step limit is 0.25 ns, because the whole channel at 50 ps ran past 30 minutes on a shared machine.
-.option method=gear
+* Gear integration, because the trapezoidal rule collapsed the step to 1e-22 s on light edges. KLU
+* and a 0.5 ns step limit as in the channel bench.
+.option method=gear klu
 
 .control
 save xdut.tia_out xdut.dum_out xdut.vg
-tran 0.1n 5.4u 0 0.25n
+tran 0.1n 5.4u 0 0.5n
 
 * TIA STEP, last pulse before the amplitude step
 let on = 2000.05n

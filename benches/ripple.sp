@@ -15,9 +15,9 @@ vdd_bench vdd_bench 0 pwl(0 0 100n {vdd})
 
 .save v(out) i(vlight)
 * Gear integration, because the trapezoidal rule collapsed the step to 1e-22 s at the first light
-* edge at the ss corners.
-.option method=gear
-.tran 0.1n 7.45u 0 0.1n
+* edge at the ss corners. KLU and a 0.5 ns step limit as in the channel bench.
+.option method=gear klu
+.tran 0.1n 7.45u 0 0.5n
 
 .control
 run

@@ -24,7 +24,7 @@ isquare vdd_pd lsense pulse(0 10u 5700n 1n 1n 49n 100n)
 * Gear integration, because the trapezoidal rule collapsed the step to 1e-22 s at the first light
 * edge at the ss corners. The step limit is 1 ns: the figures measured here are levels and crossings
 * of slow ramps, and sample 1 at ss_cold gave the same codes and an error 0.1 mV apart at 0.2 ns.
-.option method=gear
+.option method=gear klu
 .tran 0.2n 7u 0 1n
 
 .control

@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from taurx.measure import (BIT, MeasureError, bit_errors, crossings, edges_between, latency, post, pulses,
-                           width_distortion)
+from taurx.measure import (BIT, MeasureError, bit_errors, crossings, edges_between, latency, lost_pulses, post,
+                           pulses, width_distortion)
 
 LIGHT_START = 3.2e-6
 PATTERN = 127 * BIT
@@ -83,6 +83,7 @@ def figures(columns, vdd):
         if "dark_edges" not in result:
             raise MeasureError("bit errors need the dark edges as well")
         result["errors"] = errors + result["dark_edges"]
+        result["lost_ones"] = lost_pulses(counted, out_pulses, delay, WINDOW)
         result["latency_ns"] = delay * 1e9
         distortion = width_distortion(light_pulses, out_pulses, delay, WINDOW) * 1e9
         result["pwd_ns"] = [float(np.max(distortion)), float(np.min(distortion))]

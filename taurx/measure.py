@@ -118,6 +118,17 @@ def width_distortion(light, output, delay, window, bit=BIT):
     return np.array(result)
 
 
+def lost_pulses(light, output, delay, window, bit=BIT):
+    """Light pulses starting inside window that no output pulse overlaps, each shifted by delay."""
+    lost = 0
+    for pulse in light:
+        if not window[0] <= pulse.start < window[1]:
+            continue
+        start, end = pulse.start + delay - bit / 2, pulse.end + delay + bit / 2
+        lost += not any(out.start < end and out.end > start for out in output)
+    return lost
+
+
 def bit_errors(time, light_level, out_level, first_edge, delay, window, bit=BIT):
     """Bits whose output level at the bit centre plus delay differs from the light at the bit centre.
 

@@ -17,6 +17,8 @@ AGC_BITS = [f"v(fsm_a{bit})" for bit in range(6, -1, -1)]
 TRIM_BITS = [f"v(fsm_t{bit})" for bit in range(7, -1, -1)]
 COLUMNS = (["time", "v(out)", "v(cal_done)", "tia", "dum", "limiter", "light", "v(clk)", "v(sa_q1)", "v(sa_q0)",
             "cal"] + AGC_BITS + TRIM_BITS)
+DRIFT_SPAN = 200e-9
+DRIFT_LIMIT_MV = 0.2               # a '1' level still moving more than this is not a settled loop's
 THRESHOLD_CODE = 80
 AGC_TOP = 127
 CHAIN_TOP = 255 - THRESHOLD_CODE
@@ -38,16 +40,22 @@ def decision_level(time, signal, decision, level, window):
     return float(np.interp(going[-1], time, signal) + np.interp(coming[-1], time, signal)) / 2
 
 
+def high_phase(time, signal, start, high):
+    inside = (time >= start + high[0]) & (time <= start + high[1])
+    if not np.any(inside):
+        raise MeasureError("no sample inside a high phase of the square wave")
+    return float(np.mean(signal[inside]))
+
+
 def one_level(time, signal, window, period, high, cycles=3):
     """Mean of signal over the flat part of the last few high phases of a square wave."""
-    values = []
-    for k in range(1, cycles + 1):
-        start = window[1] - k * period
-        inside = (time >= start + high[0]) & (time <= start + high[1])
-        if not np.any(inside):
-            raise MeasureError("no sample inside a high phase of the square wave")
-        values.append(np.mean(signal[inside]))
-    return float(np.mean(values))
+    return float(np.mean([high_phase(time, signal, window[1] - k * period, high) for k in range(1, cycles + 1)]))
+
+
+def one_drift(time, signal, window, period, high, span=DRIFT_SPAN):
+    """Last high phase's level less the one span earlier."""
+    last = window[1] - period
+    return high_phase(time, signal, last, high) - high_phase(time, signal, last - span, high)
 
 
 def code_at(columns, names, index, vdd):
@@ -93,12 +101,19 @@ def figures(columns, vdd):
     if not v1 < v0:
         raise MeasureError("the '1' level is not below the dark level")
     middle = (v0 + v1) / 2
-    result = {"dark_offset_mv": v0 * 1e3, "swing_mv": (v0 - v1) * 1e3}
+    drift_mv = one_drift(time, signal, SQUARE, SQUARE_PERIOD, SQUARE_HIGH) * 1e3
+    result = {"dark_offset_mv": v0 * 1e3, "swing_mv": (v0 - v1) * 1e3, "one_drift_mv": abs(drift_mv)}
     result["agc_code"], result["chain_code"], result["code_margin"] = search_codes(columns, vdd, DARK[0])
     problems = []
+    settled = abs(drift_mv) <= DRIFT_LIMIT_MV
+    if not settled:
+        problems.append(f"error_mv: the '1' level moved by {drift_mv:.3g} mV over its last "
+                        f"{DRIFT_SPAN * 1e9:.0f} ns, so the loop has not settled")
     # lim_p - lim_n falls as light rises; out rises
     for name, decision, level, window in (("error_mv", columns["v(out)"] / vdd, 0.5, AFTER),
                                           ("untrimmed_mv", -columns["limiter"], 0.0, BEFORE)):
+        if name == "error_mv" and not settled:
+            continue
         try:
             result[name] = (decision_level(time, signal, decision, level, window) - middle) * 1e3
         except MeasureError as error:

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from taurx.channel import settle_time, swings
-from taurx.measure import (MeasureError, Pulse, bit_errors, crossings, latency, pulses, read_wrdata,
+from taurx.measure import (MeasureError, Pulse, bit_errors, crossings, latency, lost_pulses, pulses, read_wrdata,
                            width_distortion)
 
 NS = 1e-9
@@ -67,6 +67,15 @@ def test_distortion_window_and_missing_pulse():
     assert width_distortion(LIGHT, output, 5 * NS, (100 * NS, 400 * NS)) / NS == pytest.approx([0.0, 0.0])
     with pytest.raises(MeasureError):
         width_distortion(LIGHT, output[:1], 5 * NS, (0, 400 * NS))
+
+
+def test_lost_pulses_counts_light_with_no_output():
+    light = [Pulse(10 * NS, 22.5 * NS), Pulse(50 * NS, 62.5 * NS), Pulse(100 * NS, 150 * NS)]
+    output = [Pulse(15 * NS, 27 * NS), Pulse(106 * NS, 155 * NS)]
+    assert lost_pulses(light, output, 5 * NS, (0, 200 * NS)) == 1
+    assert lost_pulses(light, output, 5 * NS, (40 * NS, 200 * NS)) == 1
+    assert lost_pulses(light, output, 5 * NS, (90 * NS, 200 * NS)) == 0
+    assert lost_pulses(light, [], 5 * NS, (0, 200 * NS)) == 3
 
 
 def test_latency_from_both_edges():

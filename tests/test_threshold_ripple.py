@@ -21,11 +21,12 @@ def code_columns(time, names, code):
             for index, name in enumerate(names)}
 
 
-def threshold_record(before_mv=-30.0, after_mv=-41.0, delay=5 * NS, agc=70, trim=150):
+def threshold_record(before_mv=-30.0, after_mv=-41.0, delay=5 * NS, agc=70, trim=150, drift_mv_per_us=0.0):
     time = np.arange(0, 7.0e-6, 0.2 * NS)
     depth = 0.1 * (triangle(time, BEFORE, 1) + triangle(time, AFTER, 1))
     square = (time >= SQUARE[0]) & (((time - SQUARE[0]) % 100e-9) < 50e-9)
-    signal = -np.where(square, 0.08, depth)
+    one = 0.08 + drift_mv_per_us * 1e-3 * (time - SQUARE[0]) * 1e6
+    signal = -np.where(square, one, depth)
     # the decision follows the signal after a delay, so the up and down crossings straddle the threshold
     late = np.interp(time - delay, time, signal)
     limiter = np.where(time < 2e-6, late - before_mv * 1e-3, 0.0)
@@ -47,6 +48,16 @@ def test_threshold_known_answer():
     assert result["error_mv"] == pytest.approx(-1.0, abs=0.05)
     assert result["untrimmed_mv"] == pytest.approx(10.0, abs=0.05)
     assert result["dark_offset_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_threshold_drift_of_the_one_level():
+    result, problems = figures(threshold_record(drift_mv_per_us=0.5), VDD)
+    assert result["one_drift_mv"] == pytest.approx(0.1, abs=1e-3)
+    assert "error_mv" in result and problems == []
+    result, problems = figures(threshold_record(drift_mv_per_us=-2.0), VDD)
+    assert result["one_drift_mv"] == pytest.approx(0.4, abs=1e-3)
+    assert "error_mv" not in result
+    assert any("not settled" in problem for problem in problems)
 
 
 def test_threshold_codes_and_their_margin():

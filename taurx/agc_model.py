@@ -1,0 +1,428 @@
+"""Behavioural model of the AGC loop: gain law, decision window, detectors, integrator and timer."""
+
+import math
+import re
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from taurx.light import BIT_NS, EDGE_NS, prbs7
+from taurx.model import NUMBER, ModelError, read_figures
+
+STEP_NS = 0.1
+SETTLE_TOLERANCE = 0.05
+PHASES = 16
+
+
+# GAIN LAW
+
+@dataclass(frozen=True)
+class GainLaw:
+    """DC swing of the true TIA against the gate at a few light levels, from the TIA's DC runs.
+
+    Between levels the transimpedance is interpolated in log current, and at every level the swing
+    is interpolated in log swing against the gate, so an exponential law is followed exactly.
+    """
+    levels_ua: tuple
+    gate_v: tuple
+    swing_mv: tuple              # one row a level, one column a gate
+
+    def __post_init__(self):
+        levels, gate, swing = self.arrays()
+        if swing.shape != (len(levels), len(gate)) or len(levels) < 1 or len(gate) < 2:
+            raise ModelError("the gain law needs a swing for every level and gate")
+        if not (np.all(np.diff(levels) > 0) and np.all(np.diff(gate) > 0)):
+            raise ModelError("levels and gates must rise")
+        if not np.all(np.isfinite(swing)) or not np.all(swing > 0):
+            raise ModelError("every swing of the gain law must be positive and finite")
+        if np.any(np.diff(swing, axis=1) > 0):
+            raise ModelError("the swing must not rise with the gate")
+
+    def arrays(self):
+        return np.asarray(self.levels_ua, float), np.asarray(self.gate_v, float), np.asarray(self.swing_mv, float)
+
+    def log_rt(self, gate):
+        """ln of swing over current (kOhm) at each level, at this gate."""
+        levels, gates, swing = self.arrays()
+        return np.array([np.interp(gate, gates, np.log(row / level)) for row, level in zip(swing, levels)])
+
+    def swing(self, gate, current_ua):
+        """DC swing in mV at a gate and a light current."""
+        if current_ua <= 0:
+            return 0.0
+        levels, _, _ = self.arrays()
+        log_rt = self.log_rt(gate)
+        if len(levels) == 1:
+            return current_ua * math.exp(log_rt[0])
+        at = np.clip(math.log(current_ua), math.log(levels[0]), math.log(levels[-1]))
+        return current_ua * math.exp(np.interp(at, np.log(levels), log_rt))
+
+    def settled_gate(self, current_ua, vsw_mv):
+        """Gate at which the DC swing equals vsw, by bisection over the swept gate range."""
+        _, gates, _ = self.arrays()
+        low, high = gates[0], gates[-1]
+        if not self.swing(low, current_ua) >= vsw_mv >= self.swing(high, current_ua):
+            raise ModelError(f"{current_ua:g} uA does not settle at {vsw_mv:g} mV inside the gate sweep")
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.swing(middle, current_ua) > vsw_mv:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    def slope(self, current_ua, vsw_mv, delta_v=1e-3):
+        """S = -d(swing)/d(gate) at the settled gate, in mV/mV."""
+        gate = self.settled_gate(current_ua, vsw_mv)
+        return (self.swing(gate - delta_v, current_ua) - self.swing(gate + delta_v, current_ua)) / (2e3 * delta_v)
+
+    def maximum_gain_gate(self, current_ua, share=0.02):
+        """Highest gate at which the swing is still within share of its value at the bottom of the sweep."""
+        _, gates, _ = self.arrays()
+        top = self.swing(gates[0], current_ua)
+        fine = np.linspace(gates[0], gates[-1], 2001)
+        inside = [gate for gate in fine if self.swing(gate, current_ua) >= (1 - share) * top]
+        return inside[-1]
+
+    def travel(self, vsw_mv):
+        """Gate from maximum gain at the lowest level to the settled gate at the highest, in V."""
+        levels, _, _ = self.arrays()
+        return self.settled_gate(levels[-1], vsw_mv) - self.maximum_gain_gate(levels[0])
+
+
+def exponential_law(rt_max_kohm, gate_on_v, slope_v, levels_ua=(10.0, 100.0, 500.0), gate_v=None):
+    """Transimpedance Rt_max up to gate_on, then falling by e every slope_v of gate."""
+    gates = np.linspace(0.0, 1.8, 181) if gate_v is None else np.asarray(gate_v, float)
+    rt = rt_max_kohm * np.exp(-np.maximum(gates - gate_on_v, 0.0) / slope_v)
+    return GainLaw(tuple(levels_ua), tuple(gates), tuple(tuple(level * rt) for level in levels_ua))
+
+
+# LOOP PARAMETERS
+
+@dataclass(frozen=True)
+class Loop:
+    vsw_mv: float = 80.0
+    tia_ns: float = 2.0                     # TIA output time constant
+    latency_ns: float = 2.5                 # TIA half swing to the decision
+    window_delay_ns: float = 3.0            # decision to the window's opening
+    refresh_ns: float = 2.0                 # both-way tracking at the window's opening
+    attack_ns: float = 1.0                  # hold following deeper levels
+    release_mv_per_us: float = 200.0        # hold following shallower levels inside the window
+    release_band_mv: float = 3.0            # and only while the input is this near the hold
+    release_ns: float = 1.0                 # time constant of either release
+    release_fast_mv_per_us: float = math.inf  # while the integrator slews toward lower gain
+    droop_mv_per_us: float = 0.0            # outside the window
+    free_running: bool = False              # first cut: no window, droop always on
+    k_per_s: float = 4e6                    # gate rate per volt of swing error
+    linear_mv: float = 20.0
+    slew_v_per_us: float = 2.0              # toward higher gain, at any time
+    slew_down_v_per_us: float = 2.0         # toward lower gain, inside the window
+    lower_outside_window: bool = True       # linear path toward lower gain with the window closed
+    linear_outside_window: bool = True      # linear path at all with the window closed
+    dc_gain: float = 5000.0
+    gate_rest_v: float = 0.0                # the dark clamp
+    gate_top_v: float = 1.8
+    timer_us: float = 1.0
+
+    def __post_init__(self):
+        for name in ("vsw_mv", "tia_ns", "attack_ns", "release_ns", "k_per_s", "linear_mv", "slew_v_per_us",
+                     "slew_down_v_per_us", "dc_gain", "timer_us"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value > 0):
+                raise ModelError(f"{name} must be positive and finite, not {value}")
+        for name in ("latency_ns", "window_delay_ns", "refresh_ns", "release_mv_per_us", "release_band_mv",
+                     "droop_mv_per_us"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value >= 0):
+                raise ModelError(f"{name} must be finite and not negative, not {value}")
+        if not self.gate_rest_v < self.gate_top_v:
+            raise ModelError("the gate's rest must lie below its top")
+
+
+# LIGHT
+
+def runs(bits):
+    """(first bit, length) of every run of '1's."""
+    padded = np.concatenate([[0], np.asarray(bits), [0]])
+    starts = np.nonzero(np.diff(padded) == 1)[0]
+    ends = np.nonzero(np.diff(padded) == -1)[0]
+    return list(zip(starts, ends - starts))
+
+
+def light_wave(time_ns, bits, start_ns, amplitude, bit_ns=BIT_NS, edge_ns=EDGE_NS):
+    """Light in uA: amplitude (one value a bit, or one for all) for a '1', linear edges on the boundaries."""
+    level = np.zeros_like(time_ns)
+    gains = np.broadcast_to(np.asarray(amplitude, float), (len(bits),))
+    for first, length in runs(bits):
+        on, off = start_ns + first * bit_ns, start_ns + (first + length) * bit_ns
+        ramp_up = np.clip((time_ns - on + edge_ns / 2) / edge_ns, 0, 1)
+        ramp_down = np.clip((off + edge_ns / 2 - time_ns) / edge_ns, 0, 1)
+        share = np.minimum(ramp_up, ramp_down)
+        # the run's amplitude is the one of its first bit
+        level = np.maximum(level, share * gains[first])
+    return level
+
+
+# LOOP
+
+def simulate(law, loop, time_ns, light_ua, gate_v=None, held_mv=0.0):
+    """Depth, decision, window, held depth and gate at each step, from the dark at maximum gain."""
+    steps = len(time_ns)
+    dt = time_ns[1] - time_ns[0]
+    depth = np.zeros(steps)
+    decision = np.zeros(steps, bool)
+    window = np.zeros(steps, bool)
+    held = np.zeros(steps)
+    gate = np.zeros(steps)
+    lag = max(int(round(loop.latency_ns / dt)), 0)
+    delay = max(int(round(loop.window_delay_ns / dt)), 1)
+    refresh = int(round(loop.refresh_ns / dt))
+    timer = int(round(loop.timer_us * 1e3 / dt))
+
+    g = loop.gate_rest_v if gate_v is None else gate_v
+    d, h = 0.0, held_mv
+    crossed = np.zeros(steps, bool)
+    opened_at, last_decided = -10 ** 9, 0
+    high_for = 0
+    slewing_down = False
+    reference = (loop.gate_rest_v + loop.gate_top_v) / 2
+    for n in range(steps):
+        # TIA
+        target = law.swing(g, light_ua[n])
+        d += (target - d) * (1 - math.exp(-dt / loop.tia_ns))
+        crossed[n] = d > loop.vsw_mv / 2
+        decision[n] = crossed[n - lag] if n >= lag else False
+        high_for = high_for + 1 if decision[n] else 0
+        if high_for == 1:
+            last_decided = n
+        open_now = high_for > delay
+        if open_now and not (n > 0 and window[n - 1]):
+            opened_at = n
+        window[n] = open_now
+
+        # DETECTOR, HELD DEPTH AGAINST THE REPLICA
+        dark_timer = n - last_decided > timer
+        if loop.free_running:
+            if d > h:
+                h += (d - h) * (1 - math.exp(-dt / loop.attack_ns))
+            else:
+                h = max(h - loop.droop_mv_per_us * dt * 1e-3, d)
+        elif dark_timer:
+            h += (d - h) * (1 - math.exp(-dt / loop.attack_ns))
+        elif open_now:
+            if n - opened_at < refresh or d > h:
+                h += (d - h) * (1 - math.exp(-dt / loop.attack_ns))
+            elif slewing_down and loop.release_fast_mv_per_us > 0:
+                h -= min(loop.release_fast_mv_per_us * dt * 1e-3, (h - d) * (1 - math.exp(-dt / loop.release_ns)))
+            elif h - d < loop.release_band_mv:
+                h -= min(loop.release_mv_per_us * dt * 1e-3, (h - d) * (1 - math.exp(-dt / loop.release_ns)))
+        else:
+            h = max(h - loop.droop_mv_per_us * dt * 1e-3, 0.0)
+
+        # INTEGRATOR
+        error = (h - loop.vsw_mv) * 1e-3 - (g - reference) / loop.dc_gain
+        slewing_down = False
+        closed = not (open_now or loop.free_running)
+        if closed and abs(error) * 1e3 <= loop.linear_mv and not loop.linear_outside_window:
+            rate = 0.0
+        elif error > 0 and closed and not loop.lower_outside_window:
+            rate = 0.0
+        elif abs(error) * 1e3 <= loop.linear_mv:
+            rate = loop.k_per_s * error
+        elif error < 0:
+            rate = -loop.slew_v_per_us * 1e6
+        elif open_now or loop.free_running:
+            rate = loop.slew_down_v_per_us * 1e6
+            slewing_down = True
+        else:
+            rate = loop.k_per_s * loop.linear_mv * 1e-3
+        g = min(max(g + rate * dt * 1e-9, loop.gate_rest_v), loop.gate_top_v)
+
+        depth[n], held[n], gate[n] = d, h, g
+    return {"depth": depth, "decision": decision, "window": window, "held": held, "gate": gate}
+
+
+# FIGURES
+
+def pulse_depths(time_ns, depth, bits, start_ns, bit_ns=BIT_NS):
+    """(start, end, deepest) of every light run, the end taken 3 ns late as the channel bench does."""
+    result = []
+    for first, length in runs(bits):
+        on, off = start_ns + first * bit_ns, start_ns + (first + length) * bit_ns
+        inside = (time_ns >= on) & (time_ns <= off + 3)
+        result.append((on, off, float(np.max(depth[inside]))))
+    return result
+
+
+def settle_us(pulses, vsw_mv, tolerance=SETTLE_TOLERANCE):
+    """First light pulse to the end of the last one whose depth is outside tolerance of vsw."""
+    if not pulses:
+        raise ModelError("no pulses to judge settling")
+    outside = [pulse for pulse in pulses if abs(pulse[2] - vsw_mv) > tolerance * vsw_mv]
+    return 0.0 if not outside else (outside[-1][1] - pulses[0][0]) * 1e-3
+
+
+def lost_pulses(time_ns, decision, bits, start_ns, latency_ns, bit_ns=BIT_NS):
+    """Light runs with no decided '1' between their start and their end plus twice the latency."""
+    lost = 0
+    for first, length in runs(bits):
+        on, off = start_ns + first * bit_ns, start_ns + (first + length) * bit_ns
+        inside = (time_ns >= on) & (time_ns <= off + 2 * latency_ns + 5)
+        lost += not np.any(decision[inside])
+    return lost
+
+
+def edge_pickup_mv(time_ns, trace, bits, start_ns, from_ns, bit_ns=BIT_NS):
+    """Mean of the depth at each light run's end less the held depth once its window has closed."""
+    gaps = []
+    for first, length in runs(bits):
+        off = start_ns + (first + length) * bit_ns
+        if off < from_ns or off + 40 > time_ns[-1]:
+            continue
+        at_off = np.searchsorted(time_ns, off - 0.7)
+        after = (time_ns > off) & (time_ns < off + 40) & ~trace["window"]
+        closed = np.nonzero(after)[0]
+        if len(closed):
+            gaps.append(trace["depth"][at_off] - trace["held"][closed[0]])
+    if not gaps:
+        raise ModelError("no light run ends inside the record")
+    return float(np.mean(gaps))
+
+
+def prbs_case(law, loop, current_ua, phase, length_us=2.5, start_ns=50.0):
+    """Settling and lost pulses from maximum gain over PRBS-7 rotated by phase sixteenths."""
+    pattern = np.roll(prbs7(), -int(round(phase * 127 / PHASES)))
+    bit_count = int(math.ceil((length_us * 1e3 - start_ns) / BIT_NS))
+    bits = np.resize(pattern, bit_count)
+    time_ns = np.arange(0.0, start_ns + bit_count * BIT_NS + 20, STEP_NS)
+    light = light_wave(time_ns, bits, start_ns, current_ua)
+    trace = simulate(law, loop, time_ns, light)
+    pulses = pulse_depths(time_ns, trace["depth"], bits, start_ns)
+    return {"settle_us": settle_us(pulses, loop.vsw_mv),
+            "lost_pulses": lost_pulses(time_ns, trace["decision"], bits, start_ns, loop.latency_ns),
+            "edge_pickup_mv": edge_pickup_mv(time_ns, trace, bits, start_ns, time_ns[-1] - 800),
+            "trace": trace, "time_ns": time_ns}
+
+
+def step_case(law, loop, current_ua):
+    """Gate overshoot after -20% and +20% amplitude steps, as the loops bench: 8 on, 8 off, 200 ns periods.
+
+    The loop starts at the gate settled for the light, the step down comes at 2.2 us and the step
+    back at 3.8 us, and the gate is averaged over each period.
+    """
+    period_ns, start_ns = 200.0, 200.0
+    bits = np.resize(np.r_[np.ones(8, int), np.zeros(8, int)], int(5200 / BIT_NS))
+    time_ns = np.arange(0.0, 5400.0, STEP_NS)
+    boundaries = start_ns + np.arange(len(bits)) * BIT_NS
+    amplitude = current_ua * np.where((boundaries >= 2200) & (boundaries < 3800), 0.8, 1.0)
+    light = light_wave(time_ns, bits, start_ns, amplitude)
+    trace = simulate(law, loop, time_ns, light, gate_v=law.settled_gate(current_ua, loop.vsw_mv), held_mv=loop.vsw_mv)
+
+    def average(start, stop):
+        inside = (time_ns >= start) & (time_ns < stop)
+        return float(np.mean(trace["gate"][inside]))
+
+    before, lower, end = average(1800, 2200), average(3400, 3800), average(5000, 5400)
+    if abs(lower - before) < 1e-6 or abs(end - lower) < 1e-6:
+        raise ModelError(f"the gate did not move with the steps at {current_ua:g} uA")
+    excursion = 0.0
+    for k in range(8):
+        down = average(2200 + k * period_ns, 2400 + k * period_ns)
+        up = average(3800 + k * period_ns, 4000 + k * period_ns)
+        excursion = max(excursion, (down - lower) / (lower - before), (up - end) / (end - lower))
+    return {"gate_overshoot_pct": 100 * excursion, "trace": trace, "time_ns": time_ns}
+
+
+def figures(law, loop, levels_ua=(10.0, 100.0, 500.0), phases=PHASES):
+    """Worst settle_us and lost_pulses over the phases and levels, worst gate_overshoot_pct over the levels."""
+    settle, lost, overshoot = [], 0, []
+    for current in levels_ua:
+        for phase in range(phases):
+            case = prbs_case(law, loop, current, phase)
+            settle.append(case["settle_us"])
+            lost += case["lost_pulses"]
+        overshoot.append(step_case(law, loop, current)["gate_overshoot_pct"])
+    return {"settle_us": max(settle), "gate_overshoot_pct": max(overshoot), "lost_pulses": lost}
+
+
+def first_cut(loop):
+    """The first cut's loop: a free-running detector with 20 mV/us of droop and about 70 uS into 3 pF."""
+    return replace(loop, free_running=True, droop_mv_per_us=20.0, k_per_s=70e-6 / 3e-12, slew_v_per_us=2.0,
+                   slew_down_v_per_us=2.0, linear_mv=86.0)
+
+
+# PARAMETERS FROM BLOCK RUNS
+
+BLOCK_FIGURES = {
+    "vsw_mv": "vsw_mv",
+    "tia_ns": "tia_ns",
+    "latency_ns": "latency_ns",
+    "window_delay_ns": "window_delay_ns",
+    "k_per_s": "k_per_s",
+    "slew_up_v_per_us": "slew_v_per_us",
+    "slew_down_v_per_us": "slew_down_v_per_us",
+    "dc_gain": "dc_gain",
+    "gate_rest_v": "gate_rest_v",
+}
+
+
+def loop_from_figures(text, base=Loop()):
+    """The loop with every figure of BLOCK_FIGURES taken from 'name = number' lines of block runs."""
+    found = read_figures(text, list(BLOCK_FIGURES))
+    return replace(base, **{field: found[name] for name, field in BLOCK_FIGURES.items()})
+
+
+def gain_law_from_sweep(text, levels_ua):
+    """Gain law from 'law = level_ua gate_v swing_mv' lines; every level needs the same gates."""
+    points = {}
+    for line in text.splitlines():
+        if not re.match(r"\s*law\s*=", line):
+            continue
+        fields = line.split("=", 1)[1].split()
+        if len(fields) != 3 or not all(re.fullmatch(NUMBER, field) for field in fields):
+            raise ModelError(f"garbled gain-law line: {line.strip()}")
+        level, gate, swing = (float(field) for field in fields)
+        points.setdefault(level, {})[round(gate, 6)] = swing
+    if sorted(points) != sorted(float(level) for level in levels_ua):
+        raise ModelError(f"the gain law has levels {sorted(points)}, not {list(levels_ua)}")
+    gates = sorted(points[float(levels_ua[0])])
+    if any(sorted(points[float(level)]) != gates for level in levels_ua):
+        raise ModelError("the levels of the gain law were swept over different gates")
+    # The swing may flatten at the top of the gate sweep; a law that rises again is cut there.
+    swing = [np.minimum.accumulate([points[float(level)][gate] for gate in gates]) for level in levels_ua]
+    return GainLaw(tuple(float(level) for level in levels_ua), tuple(gates), tuple(tuple(row) for row in swing))
+
+
+# SIZING RUNS
+
+def main(argv=None):
+    """Worst figures of the loop on an exponential gain law, with Loop fields set as name=value."""
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(description=main.__doc__)
+    parser.add_argument("--rt-kohm", type=float, default=16.0)
+    parser.add_argument("--onset-v", type=float, default=0.5)
+    parser.add_argument("--efold-v", type=float, default=0.036, help="gate for a factor e of transimpedance")
+    parser.add_argument("--phases", type=int, default=PHASES)
+    parser.add_argument("settings", nargs="*", help="Loop field=value")
+    arguments = parser.parse_args(argv)
+    settings = {}
+    for item in arguments.settings:
+        name, _, value = item.partition("=")
+        if name not in Loop.__dataclass_fields__ or not value:
+            parser.error(f"not a loop field=value: {item}")
+        kind = type(getattr(Loop(), name))
+        settings[name] = value.lower() in ("1", "true", "yes") if kind is bool else float(value)
+    law = exponential_law(arguments.rt_kohm, arguments.onset_v, arguments.efold_v)
+    loop = replace(Loop(gate_rest_v=arguments.onset_v), **settings)
+    result = figures(law, loop, phases=arguments.phases)
+    pickup = [prbs_case(law, loop, level, 0)["edge_pickup_mv"] for level in (10.0, 100.0, 500.0)]
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    print(f"edge_pickup_mv = {max(pickup):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
