@@ -26,3 +26,20 @@ The CI of 66b184a, which added the model and yield benches and the planted fault
 The clean-clone CI of 1c11d0c (`.ci/run`, empty HOME, this machine, 8 cores) then took 5887 s of wall time and 607 CPU minutes, with exit 0: 4171 s for the taurx spec group, 1284 s for its faults group, of which the yield rerun under the planted fault took almost all, and the yield bench's 100 samples about 3100 s of run time in the spec group. The fault's 100 samples gave the same figures as before (0 of 100, -13.76 to +16.45 mV), and so did the 100 samples without it. That leaves about 22 minutes of the 120; the other benches' cost is as in the table above, and a machine with 2 cores would still take well over the limit.
 
 The clean-clone CI of f512757 (the yield bench with remcirc, otherwise the same benches) took 6576 s with exit 0: 4577 s for the taurx spec group and 1514 s for its faults. The benches that f512757 did not touch ran 15 to 50% slower than in the run of 1c11d0c (loops 4000 against 2670 s of run time, ripple 4804 against 4154, model 6232 against 5400), so the spread between runs on this machine is large, and about 10 minutes of the 120 remain. A run a little slower than this one would not fit. The next cut in CPU time has to come from the whole-channel benches (channel, threshold, ripple, model and loops), which hold about three quarters of the spec group.
+
+## KLU, a 0.5 ns step limit and a shorter fault
+
+The channel bench was run at ss_hot and ss_cold with 10 uA (`signoff sim signoff/taurx.toml channel --corner ss_hot,ss_cold --at ipk=10u -j 2`, schematic with the drawn core extracted), once on a clone of 8392d9e (Sparse 1.3, 0.1 ns step limit) and once with `.option klu` and a 0.5 ns step limit, both at the same time on this machine while three more designers' runs shared it. User CPU time is from /usr/bin/time around each sim, both corners together.
+
+| figure | ss_hot before | ss_hot after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| pwd_ns | -1.063 to +1.982 | -1.069 to +1.959 | +0.176 to +0.450 | +0.187 to +0.448 |
+| latency_ns | 5.567 | 5.584 | 4.035 | 4.057 |
+| vsw_mv | 67.39 | 67.32 | 60.86 | 60.83 |
+| swing_mv | 70.02 | 70.08 | 73.49 | 73.54 |
+| errors, cal_time_us, idd_ma | 0, 2.551, 4.909 | the same | 0, 2.551, 4.098 | the same |
+| CPU of both runs | 3663 s | 1374 s | | |
+
+No pulse width moved by more than 0.023 ns, so the same two levers went into the ripple and loops benches (ripple from a 0.1 ns, loops from a 0.25 ns step limit), and KLU into the threshold and detector benches, which already had 1 and 0.5 ns limits. The noise bench keeps the default solver, because KLU breaks .noise.
+
+The planted fault dac_bit6_half_weight is now judged on threshold_nominal, the model's calibrated threshold at nominal devices at every corner (four yield-bench runs, 330 CPU s in all with `signoff sim signoff/taurx.toml yield --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2`), in place of the 100 samples of threshold_yield. Without the fault that row gives -0.13 to +0.51 mV over the four corners, and with the fault applied to a clone it gives -11.5 mV at ss_cold and -13.9 mV at tt. threshold_yield keeps its 100 samples in the spec group.
