@@ -43,3 +43,5 @@ The channel bench was run at ss_hot and ss_cold with 10 uA (`signoff sim signoff
 No pulse width moved by more than 0.023 ns, so the same two levers went into the ripple and loops benches (ripple from a 0.1 ns, loops from a 0.25 ns step limit), and KLU into the threshold and detector benches, which already had 1 and 0.5 ns limits. The noise bench keeps the default solver, because KLU breaks .noise.
 
 The planted fault dac_bit6_half_weight is now judged on threshold_nominal, the model's calibrated threshold at nominal devices at every corner (four yield-bench runs, 330 CPU s in all with `signoff sim signoff/taurx.toml yield --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2`), in place of the 100 samples of threshold_yield. Without the fault that row gives -0.13 to +0.51 mV over the four corners, and with the fault applied to a clone it gives -11.5 mV at ss_cold and -13.9 mV at tt. threshold_yield keeps its 100 samples in the spec group.
+
+With these levers the clean-clone `.ci/run` of 624ec32 took 2967 s of wall time on 8 cores (exit 0, SIGNOFF OPEN for taurx, PASS for the three drawn blocks), against 5887 to 6576 s before. That meets the 60-minute limit but not the 30-minute aim. The CPU time of each bench has not yet been taken from that run's logs.
