@@ -81,7 +81,7 @@ limiter, trim DAC and StrongARM taken from their extracted layouts where the sta
      - Built: the fault dac_bit6_half_weight is judged on threshold_nominal, the model's
        calibrated threshold at nominal devices at every corner (+0.45, +0.51, +0.37 and -0.13 mV
        at tt, ss_cold, ss_hot and ff_cold, -11.5 to -13.9 mV with the fault, yield bench with no
-       samples); the yield row itself is open (50 of 100)
+       samples, note "CPU time of the benches"); the yield row itself is open (50 of 100)
    * - R11
      - The search starts 1 us after the supply ramp, so a slow bias moves the LSB during the
        first decisions

@@ -1,6 +1,6 @@
 # Windowed AGC loop, first cut
 
-The free-running detector and its fast integrator limit-cycle (note "AGC loop limit cycle"). The new loop refreshes both holds inside a window that each decided '1' opens, and a cascoded integrator with a gated slew drives the gate. It is built on the branch agc-loop and is not yet in the channel on main. The TIA changes that it needs (gain law, dark clamp, ringing) are on the branch agc-tia. This note gives what was run on each branch and what still fails. Every figure is from `signoff sim signoff/taurx.toml BENCH --corner C` on the schematic, with the limiter, trim DAC and StrongARM taken from their drawn layouts.
+The free-running detector and its fast integrator limit-cycle (note "AGC loop limit cycle"). The new loop refreshes both holds inside a window that each decided '1' opens, and a cascoded integrator with a gated slew drives the gate. It is built on the branch agc-loop and is not yet in the channel on main. The TIA changes that it needs (gain law, dark clamp, ringing) are on the branch agc-tia. This note gives what was run on each branch and what still fails. Every figure is from `signoff sim signoff/taurx.toml BENCH --corner C` on the schematic, with the limiter, trim DAC and StrongARM taken from their drawn layouts. The loop figures were run here on agc-loop while it was being built; the last row of the loops table and the integrator figures are the state of its commit 2082689.
 
 ## Design
 
@@ -44,7 +44,7 @@ We sized the refresh with the loop model after giving its gain law the TIA's out
 
 ## TIA on agc-tia
 
-A gain stage on the gate (about 2.2 x (vg - Vth), from two equal resistor units), a wide device of 160/0.3 near weak inversion driven by a follower, a low-range branch one follower higher, 0.29 pF across Rf and a dark clamp (gate_clamp). From tia_dc and tia_step on that branch:
+A gain stage on the gate (about 2.2 x (vg - Vth), from two equal resistor units), a wide device of 160/0.3 near weak inversion driven by a follower, a low-range branch one follower higher, 0.29 pF across Rf and a dark clamp (gate_clamp). The figures below are those recorded on that branch (its note "TIA gain law", commit 7e4f95b, from tia_dc and tia_step); they were not run again here.
 
 | corner | S at 10 / 100 / 500 uA | ratio | travel | overshoot at 10 uA | half share | follower |
 |---|---|---|---|---|---|---|
