@@ -44,7 +44,7 @@ We sized the refresh with the loop model after giving its gain law the TIA's out
 
 ## TIA on agc-tia
 
-A gain stage on the gate (about 2.2 x (vg - Vth), from two equal resistor units), a wide device of 160/0.3 near weak inversion driven by a follower, a low-range branch one follower higher, 0.29 pF across Rf and a dark clamp (gate_clamp). The figures below are those recorded on that branch (its note "TIA gain law", commit 7e4f95b, from tia_dc and tia_step); they were not run again here.
+A gain stage on the gate (about 2.2 x (vg - Vth), from two equal resistor units), a wide device of 160/0.3 near weak inversion driven by a follower, a low-range branch one follower higher, 0.29 pF across Rf and a dark clamp (gate_clamp). The figures below are those recorded on that branch (its note "TIA gain law and gate travel", commit 7e4f95b, from tia_dc and tia_step); they were not run again here.
 
 | corner | S at 10 / 100 / 500 uA | ratio | travel | overshoot at 10 uA | half share | follower |
 |---|---|---|---|---|---|---|
