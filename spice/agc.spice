@@ -202,7 +202,7 @@ Cw_pa_n pa_n vss 5f $ wire estimate
 * SA2 ISOLATION
 * The StrongARM's input pair kicks its gates by about 0.6 V in common mode at each strobe, and the
 * 0.5 pF absorbs most of it. The switch opens outside cal, so the capacitor does not load the preamp
-* inside the AGC loop.
+* inside the AGC loop. Under 0.3 mV of the kick is left on pa_p - pa_n when a strobe ends (sa2_kick).
 xks_p pa_p cal pre_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, on during cal
 xks_n pa_n cal pre_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xks_p
 xck_p pre_p vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
