@@ -216,3 +216,79 @@ Review of the first cut
        fixed group are drawn as 18 wide devices; 525 devices in all with 106 dummies
      - the note "CPU time of the benches". Open: a channel run went from about 4 to about 13
        CPU minutes, whole-channel DC sweeps step gmin at every point, and CI takes about 85 minutes
+
+Review of the AGC loop
+----------------------
+
+After the corners, the drawn core and the model, six binding rows still missed through the AGC
+loop. The loops bench was rerun with the detector, preamp and gate nets saved, five threshold
+samples of an unused seed were run at ss_cold, and the revised plan, the netlists and a
+behavioural model of the loop were read and recalculated (D0 to D5). Nothing of the new loop is
+in the channel on main yet; its blocks are on the branch agc-loop (note "Windowed AGC loop,
+first cut").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by, status
+   * - D0
+     - The free-running detector catches the edge overshoot of a pulse and droops at about
+       20 mV/us, and the integrator (about 70 uS into 3 pF) moves the swing many times faster
+       than that, so the gate cycles (1.11 to 1.22 V every 0.8 us at tt and 100 uA) and a
+       threshold sample's '1' level was still moving 1.3 us into the square wave
+     - blocks agc_settle, agc_stability, tia_stability, pwd_10u, ripple, threshold_error,
+       threshold_yield, model_agreement
+     - Detectors refreshed in a window that each decided '1' opens, held outside it, the replica
+       switched alike; a linear integrator near 4e6 /s per volt of swing error
+     - loops and channel benches, the loop model (taurx/agc_model.py, 17 tests on main). Open:
+       the first cut is still in the channel. On the branch the best of five attempts meets
+       agc_stability at tt at 10, 100 and 500 uA (7.1 to 11.2%) with 34% on the TIA step at
+       100 and 500 uA
+   * - D1
+     - A minimum detector reset at a '1' does not see a gain cut inside a long run, so the gate
+       runs far past its point and the next pulses are lost
+     - blocks agc_settle, function, agc_stability
+     - The hold follows its input both ways while the gain slews down, and the slew toward
+       lower gain runs only in the window. On the branch this refresh also follows the pulse's
+       trailing edge during the decision's latency; the next attempt needs a hold that stops
+       before the edge
+     - the channel prints lost_ones, the loop model prints lost_pulses, the branch's
+       missing_pulse bench prints no_light's timing (met at tt and 10 uA). Open
+   * - D2
+     - A slew limited for stale readings settles in 1.0 to 2.4 us, and the gate travel at
+       ss_cold was about 0.94 V with a dead band between the two AGC devices
+     - blocks agc_settle
+     - A control gain of about 2 on the AGC gates, a wide device on a follower, the low-range
+       gate overlapping its onset and a dark clamp (branch agc-tia)
+     - tia_dc prints S and the travel (rows gain_law_ratio and gate_travel on the branch).
+       Open: 0.36, 0.36 and 0.45 V of travel and S ratios of 2.3, 3.3 and 1.9 at tt, ss_cold
+       and ss_hot with the first-cut loop's swing, but 138 at tt once the merged loop settles
+       at 151 mV, and no operating point at ss_cold or ss_hot on the merged branch
+   * - D3
+     - SA2 reading the integrator's output would see every earlier trial and move 0.2 times
+       the swing error in the 50 ns before its strobe
+     - blocks threshold_error
+     - SA2 stays on the preamp's high-gain output, and the integrator's offset is kept small by
+       design
+     - threshold codes and the yield bench; the sa2_kick bench reads the kick that SA2 leaves
+       on that output (row sa2_kick_residual). Met on main: SA2 is on pa_p and pa_n; the
+       branch integrator's offset is -0.04 mV at tt
+   * - D4
+     - With about 12 uS from swing error to gate, a mirror's drain-voltage error leaves 5 to
+       8 mV of swing error that depends on the gate, which the search at minimum gain never sees
+     - blocks threshold_error
+     - Both output devices cascoded, DC gain 5000 or more
+     - the integrator bench's dc_gain (branch row integrator_dc_gain: 6630 at tt); the stretch
+       row budget_loop_residual on main. Open: not in the channel
+   * - D5
+     - The window opens where a second-order TIA peaks, and 4.5% overshoot at 10 uA puts
+       1.8 mV on the threshold
+     - blocks threshold_error
+     - 0.29 pF across Rf, so the 10 uA overshoot is 0.2% or less (branch agc-tia)
+     - tia_step (row tia_overshoot_10u on the branch: 0.002 to 0.04% at the four corners with
+       the gate held); the detector's overshoot gap on main. Open: not in the channel

@@ -54,3 +54,31 @@ A gain stage on the gate (about 2.2 x (vg - Vth), from two equal resistor units)
 | ff_cold | scratch sweep only | 2.41 | 0.306 V | 0.002% | 0.453 | not run |
 
 Noise was 0.028 and 0.031 uA rms at ss_cold and ss_hot, and tia_headroom 70.6 mV at 1.62 V and 42.7 mV at 1.57 V. The DC gate sweeps cost 17 to 32 CPU minutes a corner and did not finish at ff_cold, so the bench needs the faster transient gate ramp (28 s, within 8 mV of the sweep at ss_hot) before it can go into CI. The step is well damped but slower than before (10 to 90% in 6.8 to 8.6 ns at 10 uA), and neither the channel nor the loops bench has been run with this TIA.
+
+## Second round: the TIA merged in
+
+The branch agc-loop took the TIA of agc-tia in its merge commit 6f34b65, and we then worked on the loop at tt with the loops bench (`signoff sim signoff/taurx.toml loops --corner tt --at ipk=LEVEL`, schematic, the limiter, trim DAC and StrongARM from their drawn layouts). The model was run first for the detector without a window release (`python3 -m taurx.agc_model` on the branch, TIA time constant 3 ns, refresh 3.5 ns, K 2.3e6 /s per V, e-fold 56 mV of gate, output range 550 mV, 4 start phases). With a refresh that follows the swing at 20 V/us or more while the gain slews down, it settles in 0.18 to 0.49 us at 2 V/us and in 0.49 to 1.01 us at 1 V/us, with no lost pulse and 0.3% gate overshoot. Slewing up only on no_light gives the same figures in the model. Each row of the table below is one recorded attempt.
+
+| attempt | change | 10 uA: agc, tia, swing | 100 uA | 500 uA |
+|---|---|---|---|---|
+| 1 | 6f34b65, window release removed, slew toward higher gain only in the window or on no_light | 56.2%, 18.2%, 110 mV | 638%, 4.9%, 225 mV | 217%, 22.8%, 242 mV |
+| 2 | 3e08bdb: the TIA's control-gain node at 35 fF, preamp followers at 1 uA | 11.3%, 5.0%, 120 mV | 83%, 56.7%, 105 mV | 164%, 602%, 37 mV |
+| 3 | as 2, slews near 1 V/us | 7.1%, 4.0%, 112 mV | 11.2%, 34.6%, 96 mV | 6.2%, 33.9%, 95 mV |
+| 4 | 9946bc1: as 3, slew toward higher gain only on no_light | 5.8%, 0.12%, 95 mV | 305%, 52.8%, 98 mV | 2934%, 58.3%, 82 mV |
+| 5 | 482f6d4 (branch agc-loop-b): as 4, slews near 2 V/us | 226%, 1.8%, 95 mV | 231%, 2.7%, 51 mV | 610%, 7.8%, 55 mV |
+
+Attempt 3 meets agc_stability at tt at all three levels and tia_stability at 10 uA only. It was not run at the other corners. No attempt regulates the swing to the corner's Vsw (about 72 mV at tt): it stands at 95 to 112 mV.
+
+What the saved nets showed (the loops deck rerun to 2.3 to 2.6 us with the detector, window, integrator and control-gain nets saved):
+
+- The TIA's control-gain node vgi is 105 kOhm with 0.5 pF, so it followed vg with 52 ns of lag. A slew of 2.5 V/us ran about 0.13 V of gate past the point where the swing was right. It is 35 fF in attempt 2.
+- With the window closed and every switch current on the hold below 1 pA, det_t rose from 0.5415 to 0.5682 V in 90 ns, and det_d fell toward the same level. The preamp's cascode followers ran at 0.25 uA into about 0.7 pF of cascode gate, so they lagged the hold by microseconds, and their gate charge then moved the hold. They run at 1 uA on a quarter of the gate area in attempt 2.
+- In attempt 3, a refresh held on by lower_b while the gain slewed down followed the trailing edge of each pulse to the dark level before the window closed. At the next window the slew toward higher gain ran for about 20 ns, which is how long the preamp's first stage (about 14 ns on qn and qp) takes to report the refresh. The gain therefore rose and fell within every pulse, and that is the 34% on the TIA step.
+- In attempt 4 the gate no longer cycles, but it moved by only 0.2 mV at 500 uA for a 20% step against about 12 mV expected. Both holds sat 8 to 12 mV below their inputs, and the window was open for only a few ns per pulse. The cause is not established.
+
+Other findings on the merged branch, from the TIA DC bench on a gate ramp (branch tia-ramp, 5646702) and the headroom and SA2 benches (branch part8):
+- The channel's DC operating point at 10 uA does not converge at ss_cold or ss_hot. At tt it settles at a 151 mV swing, which puts the 10 uA point on the flat top of the gain law (S ratio 138 at tt and 214 at ff_cold, against 4).
+- The headroom bench's dark margin is -69.2 mV at 1.62 V and -96.5 mV at 1.57 V (ss_cold) on the detector tails xott and xotd, and its 500 uA operating point does not converge.
+- The ramp version of the TIA DC bench takes 87 to 98 s at tt against 17 to 32 min for the DC sweeps, and agrees with them at tt within 1.1 mV of travel and 1.6% of S.
+
+None of this is on main. The next attempt should make the merged channel converge at every corner first, then close the loop at 1 V/us with a detector whose hold does not follow a trailing edge.

@@ -44,4 +44,32 @@ No pulse width moved by more than 0.023 ns, so the same two levers went into the
 
 The planted fault dac_bit6_half_weight is now judged on threshold_nominal, the model's calibrated threshold at nominal devices at every corner (four yield-bench runs, 330 CPU s in all with `signoff sim signoff/taurx.toml yield --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2`), in place of the 100 samples of threshold_yield. Without the fault that row gives -0.13 to +0.51 mV over the four corners, and with the fault applied to a clone it gives -11.5 mV at ss_cold and -13.9 mV at tt. threshold_yield keeps its 100 samples in the spec group.
 
-With these levers the clean-clone `.ci/run` of 624ec32 took 2967 s of wall time on 8 cores (exit 0, SIGNOFF OPEN for taurx, PASS for the three drawn blocks), against 5887 to 6576 s before. That meets the 60-minute limit but not the 30-minute aim. The CPU time of each bench has not yet been taken from that run's logs.
+With these levers the clean-clone `.ci/run` of 624ec32 took 2967 s of wall time on 8 cores (exit 0, SIGNOFF OPEN for taurx, PASS for the three drawn blocks), against 5887 to 6576 s before. That meets the 60-minute limit but not the 30-minute aim.
+
+
+## Per bench in the CI of 624ec32
+
+Each run folder under build/signoff/taurx/spec of that clean-clone run holds one ngspice or command run on one thread, with eight at once on eight cores. The time of a run is read as the span of its folder's file times, from the command file written at its start to the last file written, so it is the run's wall time, close to its CPU time while no more runs than cores are active. The figures were read from the run's folders after it ended; they are not ngspice's own CPU counters.
+
+| bench | runs | sum, min | longest run, min |
+|---|---|---|---|
+| threshold | 20 | 55.6 | 3.0 |
+| model | 4 | 55.1 | 19.9 |
+| yield | 104 | 49.9 | 0.9 |
+| limiter | 26 | 38.7 | 2.4 |
+| channel | 8 | 35.8 | 5.1 |
+| ripple | 4 | 28.1 | 7.3 |
+| loops | 12 | 22.5 | 2.2 |
+| tia_dc | 4 | 11.7 | 6.5 |
+| strongarm | 24 | 8.1 | 0.4 |
+| detector | 4 | 5.6 | 1.5 |
+| trim_dac | 4 | 5.0 | 2.6 |
+| swing_ratio | 4 | 2.6 | 0.9 |
+| agc_trim | 24 | 2.2 | 0.1 |
+| cal_flow | 1 | 1.7 | 1.7 |
+| d2c | 24 | 1.7 | 0.1 |
+| noise | 4 | 0.9 | 0.4 |
+| startup, headroom_tia, bias_levels, cal_logic | 23 | 0.8 | 0.2 |
+| all | 294 | 326.0 | |
+
+The taurx rows took 44.2 minutes from the first run folder to the last, and the spans of the three drawn blocks' own configurations and of the planted faults add up to about 8 minutes more. The model bench's longest run (19.9 minutes, one corner) sets a floor near 20 minutes under any number of cores, so the 30-minute aim needs it cut before anything else.
