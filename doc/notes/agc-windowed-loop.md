@@ -61,7 +61,7 @@ The branch agc-loop took the TIA of agc-tia in its merge commit 6f34b65, and we 
 
 | attempt | change | 10 uA: agc, tia, swing | 100 uA | 500 uA |
 |---|---|---|---|---|
-| 1 | 6f34b65, window release removed, slew toward higher gain only in the window or on no_light | 56.2%, 18.2%, 110 mV | 638%, 4.9%, 225 mV | 217%, 22.8%, 242 mV |
+| 1 | 6f34b65 with the window release removed and slew toward higher gain only in the window or on no_light | 56.2%, 18.2%, 110 mV | 638%, 4.9%, 225 mV | 217%, 22.8%, 242 mV |
 | 2 | 3e08bdb: the TIA's control-gain node at 35 fF, preamp followers at 1 uA | 11.3%, 5.0%, 120 mV | 83%, 56.7%, 105 mV | 164%, 602%, 37 mV |
 | 3 | as 2, slews near 1 V/us | 7.1%, 4.0%, 112 mV | 11.2%, 34.6%, 96 mV | 6.2%, 33.9%, 95 mV |
 | 4 | 9946bc1: as 3, slew toward higher gain only on no_light | 5.8%, 0.12%, 95 mV | 305%, 52.8%, 98 mV | 2934%, 58.3%, 82 mV |
@@ -72,9 +72,9 @@ Attempt 3 meets agc_stability at tt at all three levels and tia_stability at 10 
 What the saved nets showed (the loops deck rerun to 2.3 to 2.6 us with the detector, window, integrator and control-gain nets saved):
 
 - The TIA's control-gain node vgi is 105 kOhm with 0.5 pF, so it followed vg with 52 ns of lag. A slew of 2.5 V/us ran about 0.13 V of gate past the point where the swing was right. It is 35 fF in attempt 2.
-- With the window closed and every switch current on the hold below 1 pA, det_t rose from 0.5415 to 0.5682 V in 90 ns, and det_d fell toward the same level. The preamp's cascode followers ran at 0.25 uA into about 0.7 pF of cascode gate, so they lagged the hold by microseconds, and their gate charge then moved the hold. They run at 1 uA on a quarter of the gate area in attempt 2.
-- In attempt 3, a refresh held on by lower_b while the gain slewed down followed the trailing edge of each pulse to the dark level before the window closed. At the next window the slew toward higher gain ran for about 20 ns, which is how long the preamp's first stage (about 14 ns on qn and qp) takes to report the refresh. The gain therefore rose and fell within every pulse, and that is the 34% on the TIA step.
-- In attempt 4 the gate no longer cycles, but it moved by only 0.2 mV at 500 uA for a 20% step against about 12 mV expected. Both holds sat 8 to 12 mV below their inputs, and the window was open for only a few ns per pulse. The cause is not established.
+- With the window closed and every switch current on the hold below 1 pA, det_t rose from 0.5415 to 0.5682 V in 90 ns, and det_d fell toward the same level. The preamp's cascode followers ran at 0.25 uA into about 0.7 pF of cascode gate, so by estimate they lagged the hold by microseconds, and their gate charge then moved the hold. They run at 1 uA on a quarter of the gate area in attempt 2.
+- In attempt 3, a refresh held on by lower_b while the gain slewed down followed the trailing edge of each pulse to the dark level before the window closed. At the next window the slew toward higher gain ran for about 20 ns, which is how long the preamp took to report the refresh (its first stage is about 14 ns on qn and qp by estimate). The gain therefore rose and fell within every pulse, and that is the 34% on the TIA step.
+- In attempt 4 the gate no longer cycles, but it moved by only 0.2 mV at 500 uA for a 20% step against about 12 mV expected. Both holds sat 8 to 12 mV below their inputs, and the saved window signal was high for only a few ns per pulse. The cause is not established.
 
 Other findings on the merged branch, from the TIA DC bench on a gate ramp (branch tia-ramp, 5646702) and the headroom and SA2 benches (branch part8):
 - The channel's DC operating point at 10 uA does not converge at ss_cold or ss_hot. At tt it settles at a 151 mV swing, which puts the 10 uA point on the flat top of the gain law (S ratio 138 at tt and 214 at ff_cold, against 4).
