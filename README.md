@@ -19,27 +19,27 @@ The circuits are hand-written SPICE on the kit's 1.8 V devices, res_high_po and 
 
 ## Results
 
-All figures below are from the clean-clone CI run of commit 50de71e on this machine (8 cores), which ended in SIGNOFF OPEN with every failing item on the pending list; the channel, threshold, ripple, loops, limiter and budget rows came out as in the run of 1a948b6. Everything is schematic simulation in ngspice, with the limiter, trim DAC and StrongARM taken from their extracted layouts (Magic, capacitance only), except the rows marked model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). Each CI run writes its own table to build/signoff/taurx/spec/table.md, and what is open is listed with its figure in signoff/pending. The datasheet (doc/datasheet.md) gives the channel's use, its characteristics and curves from the same run.
+All figures below are from the clean-clone CI run of commit 9468b85 on this machine (8 cores, 3907 s), which ended in SIGNOFF OPEN with every failing item on the pending list, except where a row names another run. Everything is schematic simulation in ngspice, with the limiter, trim DAC and StrongARM taken from their extracted layouts (Magic, capacitance only), except the rows marked model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). Each CI run writes its own table to build/signoff/taurx/spec/table.md, and what is open is listed with its figure in signoff/pending. The datasheet (doc/datasheet.md) gives the channel's use, its characteristics and curves from the same run.
 
 | row | limit | figure, worst over the corners | bench | status |
 |---|---|---|---|---|
 | PRBS-7 bit errors at 10 and 500 uA, after calibration | 0 | 0 at every corner | channel | met |
-| pulse-width distortion at 10 uA | within 1.5 ns | -1.06 to +1.98 ns at ss_hot; +0.11 to +0.45 ns elsewhere | channel | missed at ss_hot |
-| pulse-width distortion at 500 uA | within 1.5 ns | -0.55 to +0.76 ns | channel | met |
+| pulse-width distortion at 10 uA | within 1.5 ns | -1.07 to +1.96 ns at ss_hot; +0.10 to +0.45 ns elsewhere | channel | missed at ss_hot |
+| pulse-width distortion at 500 uA | within 1.5 ns | -0.59 to +0.75 ns | channel | met |
 | AGC settled within 5% of its own Vsw | 1 us | not settled in the 2.7 us record | channel | missed |
 | calibration time after en | 3 us | 2.55 us | channel | met |
 | supply current, tt | 8 mA | 5.32 mA at 10 uA | channel | met |
 | out edges between en and the first light | 0 | 0 | channel | met |
-| threshold error after calibration, ss_cold | within 1 mV | -0.35 to +3.09 mV over 20 samples (-3.28 to +6.77 in the CI run of ec3ad50, first cut +7.5 to +18.6); before trim -4.7 to +5.8 mV | threshold | missed |
+| threshold error after calibration, ss_cold | within 1 mV | not measured: 19 of 20 samples printed no figure, their '1' level still drifting with the loop's limit cycle; -0.35 to +3.09 mV over 20 samples in the CI run of 1a948b6 (-3.28 to +6.77 in that of ec3ad50, first cut +7.5 to +18.6); before trim -4.7 to +5.8 mV | threshold | missed |
 | input noise, 1 kHz to 200 MHz | 0.15 uA rms | 0.060 uA rms (stretch 0.08 met) | noise | met |
-| PWD added by 100 mV, 1 MHz ripple | 1 ns | 2.75 ns at ss_hot; 0.32 to 0.92 ns elsewhere | ripple | missed |
-| TIA overshoot, loop closed | 15% | 91.4% at ss_cold, 100 uA; missed at 4 of 12 points | loops | missed |
-| AGC control overshoot after +-20% steps | 20% | 3309% at ff_cold, 100 uA; met only at ss_cold 10 uA and tt 100 uA | loops | missed |
+| PWD added by 100 mV, 1 MHz ripple | 1 ns | 2.74 ns at ss_hot; 0.31 to 0.95 ns elsewhere | ripple | missed |
+| TIA overshoot, loop closed | 15% | 86.7% at ss_cold, 100 uA; missed at 3 of 12 points | loops | missed |
+| AGC control overshoot after +-20% steps | 20% | 404.5% at ff_cold, 100 uA; met only at ss_cold 10 uA | loops | missed |
 | bias settled after the supply ramp | 0.5 us | 0.17 us | startup | met |
 | calibration FSM bench and reset test | 0 failures, 0 unknowns | 0, 0 | cal_logic (Icarus) | met |
 | FSM through the stock flow | 0 violations, slack 0 ns or more | 0, +0.13 ns | cal_flow | met |
 | threshold yield from 100 DC samples, ss_cold (model) | 98 passing | 50 passing, -1.21 to +4.11 mV | yield (model searches on the channel at DC) | missed |
-| model PWD at 10 uA less the transistors' (model) | within 0.4 ns | -2.05 and +0.99 ns at ss_hot; -0.38 to -0.07 ns at the other corners | model | missed at ss_hot |
+| model PWD at 10 uA less the transistors' (model) | within 0.4 ns | -2.03 and +1.00 ns at ss_hot; -0.38 to -0.06 ns at the other corners | model | missed at ss_hot |
 
 The threshold budget is split into lines, each with a bench of its own at every corner and a stretch row (budget_*):
 
@@ -53,7 +53,7 @@ The threshold budget is split into lines, each with a bench of its own at every 
 | the same on a long run | 0.2 mV | -3.92 to +1.97 mV | detector |
 | caught overshoot against the flat '1' level, at the threshold | 0.05 mV | 0.62 to 4.91 mV | detector |
 
-Project rows of the same run: follower current 368 uA at ss_hot with 500 uA into pd, half swing at 0.456 of the peak current at worst, TIA headroom 13.9 mV at ss_cold and 1.57 V, search codes at least 35 from an end of their ranges, limiter gain 40.18 dB at ss_hot, limiter tails 97 mV at 1.57 V, limiter raw offset 3.0 mV rms, StrongARM offset 3.8 mV rms and decision 1.46 ns, converter offset 3.8 mV rms and skew within 0.17 ns, trim DAC DNL 0.003 LSB, Vx 0.493 to 0.511 V. The limiter bandwidth misses on the extracted limiter and DAC, 164 MHz at ss_hot against 250. The corner crossings and what misses there are in the note "Corner crossings".
+Project rows of the same run: follower current 368 uA at ss_hot with 500 uA into pd, half swing at 0.456 of the peak current at worst, TIA headroom 13.9 mV at ss_cold and 1.57 V, search codes at least 35 from an end of their ranges, limiter gain 40.18 dB at ss_hot, limiter tails 97 mV at 1.57 V, limiter raw offset 3.0 mV rms, StrongARM offset 3.8 mV rms and decision 1.46 ns, converter offset 3.8 mV rms and skew within 0.17 ns, trim DAC DNL 0.003 LSB, Vx 0.493 to 0.511 V, and 0.02 to 0.28 mV of SA2's kick left on the AGC preamp output at the end of a strobe (row sa2_kick_residual, limit 1.25 mV). The limiter bandwidth misses on the extracted limiter and DAC, 164 MHz at ss_hot against 250. The corner crossings and what misses there are in the note "Corner crossings".
 
 The drawn blocks have their own configurations, each with one row on the block alone, and each ended in SIGNOFF PASS in the same CI run (zero DRC errors in KLayout and Magic, LVS match, row met on the extracted netlist, planted layout fault caught):
 

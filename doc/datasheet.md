@@ -54,26 +54,26 @@ Each trial bit is set on a rising edge of clk, strobed in the low phase and deci
 
 ## Electrical characteristics
 
-All figures are from the clean-clone CI run of 50de71e (`.ci/run`, signoff run on every configuration). Every channel-level bench simulated the limiter, trim DAC and StrongARM from their extracted layouts (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads, in ngspice. Rows marked model come from the error model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). The whole table, one column a corner, is in the characterisation table (doc/characterisation.md), generated from the run's values.
+All figures are from the clean-clone CI run of 9468b85 (`.ci/run`, signoff run on every configuration), except where a row names another run. Every channel-level bench simulated the limiter, trim DAC and StrongARM from their extracted layouts (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads, in ngspice. Rows marked model come from the error model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). The whole table, one column a corner, is in the characterisation table (doc/characterisation.md), generated from the run's values.
 
 | parameter | condition | figure | limit | met |
 |---|---|---|---|---|
 | bit errors, PRBS-7 | 10 and 500 uA, every corner | 0 | 0 | yes |
-| pulse-width distortion | 10 uA, tt, ss_cold, ff_cold | +0.11 to +0.45 ns | within 1.5 ns | yes |
-| pulse-width distortion | 10 uA, ss_hot | -1.06 to +1.98 ns | within 1.5 ns | no |
-| pulse-width distortion | 500 uA, every corner | -0.55 to +0.76 ns | within 1.5 ns | yes |
+| pulse-width distortion | 10 uA, tt, ss_cold, ff_cold | +0.10 to +0.45 ns | within 1.5 ns | yes |
+| pulse-width distortion | 10 uA, ss_hot | -1.07 to +1.96 ns | within 1.5 ns | no |
+| pulse-width distortion | 500 uA, every corner | -0.59 to +0.75 ns | within 1.5 ns | yes |
 | AGC settled within 5% of Vsw | 500 uA | not settled in the 2.7 us record | 1 us | no |
 | calibration time after en | every corner | 2.55 us | 3 us | yes |
 | supply current | tt, 10 and 500 uA | 5.06 to 5.32 mA | 8 mA | yes |
-| threshold error after calibration | ss_cold, 20 samples | -0.35 to +3.09 mV | within 1 mV | no |
-| threshold error before trim | ss_cold, 20 samples | -4.66 to +5.77 mV | reported | |
+| threshold error after calibration | ss_cold, 20 samples | not measured: 19 samples printed no figure, their '1' level still drifting; -0.35 to +3.09 mV in the CI run of 1a948b6 | within 1 mV | no |
+| threshold error before trim | ss_cold, 20 samples | -4.66 to +5.78 mV | reported | |
 | threshold yield (model searches at DC) | ss_cold, 100 samples | 50 within 1 mV | 98 | no |
 | input noise, 1 kHz to 200 MHz (.noise estimate) | every corner | 0.054 to 0.060 uA rms | 0.15 (stretch 0.08) | yes |
-| PWD added by 100 mV, 1 MHz ripple | 10 uA | 0.32 to 0.92 ns, 2.75 ns at ss_hot | 1 ns | no |
-| model PWD less the transistors' | 10 uA, tt, ss_cold, ff_cold | -0.38 to -0.07 ns | within 0.4 ns | yes |
-| model PWD less the transistors' | 10 uA, ss_hot | -2.05 and +0.99 ns | within 0.4 ns | no |
-| TIA overshoot, loop closed | 10, 100, 500 uA | 0.4 to 91.4% | 15% | no |
-| AGC control overshoot | +-20% steps | 8.7 to 3309% | 20% | no |
+| PWD added by 100 mV, 1 MHz ripple | 10 uA | 0.31 to 0.95 ns, 2.74 ns at ss_hot | 1 ns | no |
+| model PWD less the transistors' | 10 uA, tt, ss_cold, ff_cold | -0.38 to -0.06 ns | within 0.4 ns | yes |
+| model PWD less the transistors' | 10 uA, ss_hot | -2.03 and +1.00 ns | within 0.4 ns | no |
+| TIA overshoot, loop closed | 10, 100, 500 uA | 0.4 to 86.7% | 15% | no |
+| AGC control overshoot | +-20% steps | 8.6 to 404.5% | 20% | no |
 | bias settled after the supply ramp | 100 ns and 100 us ramps | 0.17 us | 0.5 us | yes |
 | out edges before the first light | every corner | 0 | 0 | yes |
 
@@ -89,9 +89,9 @@ The first 500 uA pulse drives the TIA about 0.5 V deep at maximum gain, and the 
 
 ![Input noise density at tt](curves/noise_tt.png)
 
-![Threshold error over the threshold bench's 20 transistor samples and the yield bench's 100 DC samples](curves/threshold.png)
+![Threshold error over the threshold bench's 20 transistor samples and the yield bench's 100 DC samples, from the CI run of 50de71e](curves/threshold.png)
 
-The threshold bench runs the real calibration in a transient, and the yield bench runs the model's searches on the channel at DC. Both are at ss_cold on the same kind of netlist.
+This histogram is from the CI run of 50de71e: in the run of 9468b85 the threshold bench printed no error for 19 of its 20 samples, so the curve could not be drawn again. The threshold bench runs the real calibration in a transient, and the yield bench runs the model's searches on the channel at DC. Both are at ss_cold on the same kind of netlist.
 
 ## Calibration logic
 

@@ -73,3 +73,7 @@ Each run folder under build/signoff/taurx/spec of that clean-clone run holds one
 | all | 294 | 326.0 | |
 
 The taurx rows took 44.2 minutes from the first run folder to the last, and the spans of the three drawn blocks' own configurations and of the planted faults add up to about 8 minutes more. The model bench's longest run (19.9 minutes, one corner) sets a floor near 20 minutes under any number of cores, so the 30-minute aim needs it cut before anything else.
+
+## The CI of 9468b85
+
+The clean-clone `.ci/run` of 9468b85, which adds the sa2_kick bench to the run of 624ec32 and changes no other deck or circuit, took 3907 s of wall time (exit 0, SIGNOFF OPEN for taurx, PASS for the three drawn blocks), over the 60-minute limit. Every figure that both runs print came out the same, but the run folders, read in the same way as above, took 437.8 minutes in all against 326.0: the model bench 74.5 against 55.1, the threshold bench 69.6 against 55.6, the channel 47.4 against 35.8, and each bench 14 to 59% longer. The sa2_kick bench accounts for 12.0 of the difference. No other job of ours ran on the machine during that run; the cause of the rest was not found, and the same tree was not run twice to separate the machine from the tree.
