@@ -23,7 +23,7 @@ The row sa2_kick_residual holds hold_residual_mv within 1.3 mV, a tenth of the s
 
 ## Results
 
-Schematic, with the limiter, trim DAC and StrongARM from their drawn layouts, nominal devices, `signoff sim signoff/taurx.toml sa2_kick --corner C -j 1 --out build/runs/K_C` on the tree of main with this bench added:
+Schematic, with the limiter, trim DAC and StrongARM from their drawn layouts, nominal devices, `signoff sim signoff/taurx.toml sa2_kick --corner C -j 1 --out build/runs/K_C` on the tree of main with this bench added (the tree of 94f6a29 less a comment); the clean-clone CI runs of 9468b85 and c653ccd printed the same four hold_residual_mv values:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
