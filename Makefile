@@ -39,9 +39,14 @@ generated:
 	mkdir -p build/generated
 	$(PYTHON) -m taurx.light --repeats 3 build/generated/light_prbs7.inc
 	cmp build/generated/light_prbs7.inc benches/light_prbs7.inc
+	$(PYTHON) -m taurx.light --start-ns 4500 --repeats 2 build/generated/light_prbs7_dark_spell.inc
+	cmp build/generated/light_prbs7_dark_spell.inc benches/light_prbs7_dark_spell.inc
 
 benches/light_prbs7.inc:
 	$(PYTHON) -m taurx.light --repeats 3 $@
+
+benches/light_prbs7_dark_spell.inc:
+	$(PYTHON) -m taurx.light --start-ns 4500 --repeats 2 $@
 
 # WHOLE CHANNEL AT TYPICAL, 10 uA
 # signoff sim exits non-zero when a row misses, which must not stop the plot. A run that failed
@@ -118,6 +123,8 @@ records:
 CROSSINGS := tt,ss_cold,ff_hot,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot
 CROSSINGS_LOW := ss_cold,ff_hot,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot
 CROSS := $(SIGNOFF) sim signoff/crossings/crossings.toml
+# The acquire bench from maximum gain at the supply and temperature crossings of tt, ss and ff devices
+LEVELS := 10u,50u,150u,500u
 
 crossings: all
 	-$(CROSS) bias_levels --corner $(CROSSINGS) -j 2
@@ -132,6 +139,10 @@ crossings: all
 	-$(CROSS) headroom_tia --corner $(CROSSINGS_LOW) --at vdd=1.62,1.57 -j 2
 	-$(CROSS) noise --corner $(CROSSINGS) -j 2
 	-$(CROSS) swing_ratio --corner $(CROSSINGS) -j 2
+	-$(SIGNOFF) sim signoff/taurx.toml acquire --corner tt --at vdd=1.62,1.98 --at temp=-40,125 --at ipk=$(LEVELS) -j 2
+	-$(SIGNOFF) sim signoff/taurx.toml acquire --corner ss_cold --at vdd=1.98 --at temp=-40,125 --at ipk=$(LEVELS) -j 2
+	-$(SIGNOFF) sim signoff/taurx.toml acquire --corner ff_cold --at vdd=1.62 --at temp=-40,125 --at ipk=$(LEVELS) -j 2
+	-$(SIGNOFF) sim signoff/taurx.toml acquire --corner ff_cold --at vdd=1.98 --at temp=125 --at ipk=$(LEVELS) -j 2
 
 clean:
 	rm -rf build

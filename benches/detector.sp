@@ -13,23 +13,23 @@ ilong vdd_pd lsense pwl(0 0 2700n 0 2701n 10u 3500n 10u)
 
 .include benches/dc_rig.inc
 
-.save v(xdut.tia_out) v(xdut.dum_out) v(xdut.xagc.det_t) v(xdut.xagc.det_d)
+.save v(xdut.tia_out) v(xdut.dum_out) v(xdut.xagc.smp_t) v(xdut.xagc.smp_d)
 .option method=gear klu
 .tran 0.1n 3.5u 0 0.5n
 
 .control
 run
 * 50 ns PULSE, SINGLE '1' AND LONG RUN
-* Each error is the true detector's hold, averaged over the last period, less the lowest tia_out
-* of that period, against the replica's hold less dum_out, in mV. The overshoot gap is half the
+* Each error is the true detector's sample, averaged over the last period, less the lowest tia_out
+* of that period, against the replica's sample less dum_out, in mV. The overshoot gap is half the
 * difference between the lowest tia_out of a 50 ns pulse and its flat part, so it is at the threshold.
-let true_hold = v(xdut.xagc.det_t) - v(xdut.tia_out)
+let true_hold = v(xdut.xagc.smp_t) - v(xdut.tia_out)
 meas tran tia_pulse min v(xdut.tia_out) from=1400n to=1460n
-meas tran hold_pulse avg v(xdut.xagc.det_t) from=1400n to=1500n
-let replica = v(xdut.xagc.det_d) - v(xdut.dum_out)
+meas tran hold_pulse avg v(xdut.xagc.smp_t) from=1400n to=1500n
+let replica = v(xdut.xagc.smp_d) - v(xdut.dum_out)
 meas tran replica_pulse find replica at=1499n
 meas tran tia_single min v(xdut.tia_out) from=2600n to=2620n
-meas tran hold_single avg v(xdut.xagc.det_t) from=2600n to=2700n
+meas tran hold_single avg v(xdut.xagc.smp_t) from=2600n to=2700n
 meas tran replica_single find replica at=2699n
 meas tran hold_long find true_hold at=3499n
 meas tran replica_long find replica at=3499n

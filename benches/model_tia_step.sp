@@ -13,8 +13,8 @@ ilight vdd_pd lsense pwl(0 0 {step_at} 0 {step_at + 1.25n} 10u)
 xbias vdd 0 vx ibp_tia_t ibp_tia_d ixn_tia_t ixn_tia_d 0 0 vdd vdd 0 bias
 
 * TIA PAIR
-xtia_t vdd 0 pd tia_out vg ibp_tia_t ixn_tia_t tia
-xtia_d vdd 0 dum_in dum_out vg ibp_tia_d ixn_tia_d tia
+xtia_t vdd 0 pd tia_out vg ibp_tia_t ixn_tia_t dum_out tia
+xtia_d vdd 0 dum_in dum_out vg ibp_tia_d ixn_tia_d dum_out tia
 
 * DUMMY PHOTODIODE
 xcd1 dum_in vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36

@@ -17,7 +17,7 @@ cpad pd 0 0.25p
 vgate gate_s 0 0
 isweep vdd pd_s dc 0
 cpad_s pd_s 0 0.25p
-xtia_s vdd 0 pd_s out_s gate_s ibp_s ixn_s tia
+xtia_s vdd 0 pd_s out_s gate_s ibp_s ixn_s xdut.dum_out tia
 ibp_s ibp_s 0 20u
 ixn_s vdd ixn_s 20u
 

@@ -1,4 +1,4 @@
-.subckt tia vdd vss in out vg ibp ixn
+.subckt tia vdd vss in out vg ibp ixn ref
 
 * INPUT STAGE
 xbp ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ bias diode, 20 uA at the density of the load
@@ -43,11 +43,14 @@ Cw_n1r n1r vss 10f $ wire estimate and MIM bottom plate
 Cw_outr outr vss 2f $ wire estimate
 
 * LOAD SHUNT
-* The shunt lowers the core gain as the AGC lowers Rt, which keeps Q down from 25 uA up.
+* The shunt lowers the core gain as the AGC lowers Rt, which keeps Q down from 25 uA up. Its drive
+* is referred to ref, the dummy's output, and not to out: referred to out it followed every '1'
+* through the 30 ns of vgp, so the gain sagged with the length of each run and the widths
+* spread by 1 ns at 10 uA and 125 C.
 xsh n1 vgp n1r n1r sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28 $ about 1 kOhm fully on
 xrp n1r vgp vss sky130_fd_pr__res_high_po w=0.5 l=180 $ 118 kOhm, shunt drive
-xq vgp vg sq sq sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ source on out, so it starts with the wide device
-xrs sq out vss sky130_fd_pr__res_high_po w=0.5 l=10 $ 8 kOhm, sets the slope of the shunt drive
+xq vgp vg sq sq sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ source near the dark level of out, so it starts with the wide device
+xrs sq ref vss sky130_fd_pr__res_high_po w=0.5 l=10 $ 8 kOhm, sets the slope of the shunt drive
 Cw_vgp vgp vss 2f $ wire estimate
 Cw_sq sq vss 2f $ wire estimate
 .ends

@@ -90,53 +90,58 @@ class GainLaw:
         return self.settled_gate(levels[-1], vsw_mv) - self.maximum_gain_gate(levels[0])
 
 
-def exponential_law(rt_max_kohm, gate_on_v, slope_v, levels_ua=(10.0, 100.0, 500.0), gate_v=None):
-    """Transimpedance Rt_max up to gate_on, then falling by e every slope_v of gate."""
+def exponential_law(rt_max_kohm, gate_on_v, slope_v, levels_ua=(10.0, 100.0, 500.0), gate_v=None, range_mv=None):
+    """Transimpedance Rt_max up to gate_on, then falling by e every slope_v of gate; swing cut at range_mv."""
     gates = np.linspace(0.0, 1.8, 181) if gate_v is None else np.asarray(gate_v, float)
     rt = rt_max_kohm * np.exp(-np.maximum(gates - gate_on_v, 0.0) / slope_v)
-    return GainLaw(tuple(levels_ua), tuple(gates), tuple(tuple(level * rt) for level in levels_ua))
+    top = math.inf if range_mv is None else range_mv
+    return GainLaw(tuple(levels_ua), tuple(gates), tuple(tuple(np.minimum(level * rt, top)) for level in levels_ua))
 
 
 # LOOP PARAMETERS
 
 @dataclass(frozen=True)
 class Loop:
-    vsw_mv: float = 80.0
-    tia_ns: float = 2.0                     # TIA output time constant
-    latency_ns: float = 2.5                 # TIA half swing to the decision
+    vsw_mv: float = 75.0
+    threshold_mv: float = None              # decision level, vsw/2 when not given
+    tia_ns: float = 2.5                     # TIA output time constant
+    latency_ns: float = 2.0                 # threshold crossing to the decision
     window_delay_ns: float = 3.0            # decision to the window's opening
-    refresh_ns: float = 2.0                 # both-way tracking at the window's opening
-    attack_ns: float = 1.0                  # hold following deeper levels
-    release_mv_per_us: float = 200.0        # hold following shallower levels inside the window
-    release_band_mv: float = 3.0            # and only while the input is this near the hold
-    release_ns: float = 1.0                 # time constant of either release
-    release_fast_mv_per_us: float = math.inf  # while the integrator slews toward lower gain
-    droop_mv_per_us: float = 0.0            # outside the window
-    free_running: bool = False              # first cut: no window, droop always on
-    k_per_s: float = 4e6                    # gate rate per volt of swing error
-    linear_mv: float = 20.0
-    slew_v_per_us: float = 2.0              # toward higher gain, at any time
-    slew_down_v_per_us: float = 2.0         # toward lower gain, inside the window
-    lower_outside_window: bool = True       # linear path toward lower gain with the window closed
-    linear_outside_window: bool = True      # linear path at all with the window closed
+    attack_ns: float = 0.5                  # hold following deeper depths
+    release_mv_per_us: float = 3000.0       # hold following shallower depths
+    contact_mv: float = 1.0
+    contact_ns: float = 2.0                 # contact comparator to the sample switch
+    preamp_ns: float = 3.0
+    k_per_s: float = 8.7e7                  # gate rate per volt of swing error
+    slew_up_v_per_us: float = 5.3           # toward higher gain, gate down
+    slew_down_v_per_us: float = 5.3         # toward lower gain, gate up
     dc_gain: float = 5000.0
-    gate_rest_v: float = 0.0                # the dark clamp
+    gate_rest_v: float = 0.1                # the dark clamp
     gate_top_v: float = 1.8
     timer_us: float = 1.0
+    gate_by_contact: bool = True
+    release_outside_window: bool = False
+    free_running: bool = False              # first cut: no window, no sampling, droop always on
+    droop_mv_per_us: float = 0.0
 
     def __post_init__(self):
-        for name in ("vsw_mv", "tia_ns", "attack_ns", "release_ns", "k_per_s", "linear_mv", "slew_v_per_us",
+        for name in ("vsw_mv", "tia_ns", "attack_ns", "release_mv_per_us", "k_per_s", "slew_up_v_per_us",
                      "slew_down_v_per_us", "dc_gain", "timer_us"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise ModelError(f"{name} must be positive and finite, not {value}")
-        for name in ("latency_ns", "window_delay_ns", "refresh_ns", "release_mv_per_us", "release_band_mv",
-                     "droop_mv_per_us"):
+        for name in ("latency_ns", "window_delay_ns", "contact_mv", "contact_ns", "preamp_ns", "droop_mv_per_us"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise ModelError(f"{name} must be finite and not negative, not {value}")
+        if self.threshold_mv is not None and not (math.isfinite(self.threshold_mv) and self.threshold_mv > 0):
+            raise ModelError(f"threshold_mv must be positive and finite, not {self.threshold_mv}")
         if not self.gate_rest_v < self.gate_top_v:
             raise ModelError("the gate's rest must lie below its top")
+
+    @property
+    def threshold(self):
+        return self.vsw_mv / 2 if self.threshold_mv is None else self.threshold_mv
 
 
 # LIGHT
@@ -165,81 +170,76 @@ def light_wave(time_ns, bits, start_ns, amplitude, bit_ns=BIT_NS, edge_ns=EDGE_N
 
 # LOOP
 
-def simulate(law, loop, time_ns, light_ua, gate_v=None, held_mv=0.0):
-    """Depth, decision, window, held depth and gate at each step, from the dark at maximum gain."""
+def simulate(law, loop, time_ns, light_ua, gate_v=None, held_mv=0.0, dark=None):
+    """Depth, decision, window, hold, contact, sample, preamp output and gate at each step.
+
+    Without gate_v the loop starts from the dark at its rest gate. A dark start also starts with the
+    timer expired, a start from a given gate with the timer just cleared, unless dark says otherwise.
+    """
     steps = len(time_ns)
     dt = time_ns[1] - time_ns[0]
-    depth = np.zeros(steps)
-    decision = np.zeros(steps, bool)
-    window = np.zeros(steps, bool)
-    held = np.zeros(steps)
-    gate = np.zeros(steps)
-    lag = max(int(round(loop.latency_ns / dt)), 0)
-    delay = max(int(round(loop.window_delay_ns / dt)), 1)
-    refresh = int(round(loop.refresh_ns / dt))
+    trace = {name: np.zeros(steps) for name in ("depth", "held", "preamp", "gate")}
+    trace.update({name: np.zeros(steps, bool) for name in ("decision", "window", "contact", "sample")})
+    crossed = np.zeros(steps, bool)
+    contact = trace["contact"]
+    lag = int(round(loop.latency_ns / dt))
+    delay = int(round(loop.window_delay_ns / dt))
+    contact_lag = int(round(loop.contact_ns / dt))
     timer = int(round(loop.timer_us * 1e3 / dt))
 
-    g = loop.gate_rest_v if gate_v is None else gate_v
-    d, h = 0.0, held_mv
-    crossed = np.zeros(steps, bool)
-    opened_at, last_decided = -10 ** 9, 0
-    high_for = 0
-    slewing_down = False
+    tia = 1 - math.exp(-dt / loop.tia_ns)
+    attack = 1 - math.exp(-dt / loop.attack_ns)
+    preamp = 1 - math.exp(-dt / loop.preamp_ns) if loop.preamp_ns > 0 else 1.0
+    release = loop.release_mv_per_us * dt * 1e-3
+    droop = loop.droop_mv_per_us * dt * 1e-3
+    up, down = loop.slew_up_v_per_us * dt * 1e-3, loop.slew_down_v_per_us * dt * 1e-3
     reference = (loop.gate_rest_v + loop.gate_top_v) / 2
-    for n in range(steps):
-        # TIA
-        target = law.swing(g, light_ua[n])
-        d += (target - d) * (1 - math.exp(-dt / loop.tia_ns))
-        crossed[n] = d > loop.vsw_mv / 2
-        decision[n] = crossed[n - lag] if n >= lag else False
-        high_for = high_for + 1 if decision[n] else 0
-        if high_for == 1:
-            last_decided = n
-        open_now = high_for > delay
-        if open_now and not (n > 0 and window[n - 1]):
-            opened_at = n
-        window[n] = open_now
 
-        # DETECTOR, HELD DEPTH AGAINST THE REPLICA
-        dark_timer = n - last_decided > timer
+    g = loop.gate_rest_v if gate_v is None else gate_v
+    dark = gate_v is None if dark is None else dark
+    d, h = 0.0, held_mv
+    sampled = output = held_mv
+    last_edge = -10 ** 9 if dark else 0
+    high_for = 0
+    for n in range(steps):
+        # TIA AND DECISION
+        d += (law.swing(g, light_ua[n]) - d) * tia
+        crossed[n] = d > loop.threshold
+        decided = crossed[n - lag] if n >= lag else False
+        high_for = high_for + 1 if decided else 0
+        if high_for == 1:
+            last_edge = n
+        window = high_for > delay
+        expired = n - last_edge > timer
+
+        # TRUE MINIMUM DETECTOR
+        if d > h:
+            h += (d - h) * attack
+        elif loop.free_running:
+            h = max(h - droop, d)
+        elif window or expired or loop.release_outside_window:
+            h = max(h - release, d)
+        contact[n] = d > h - loop.contact_mv
+        touching = contact[n - contact_lag] if n >= contact_lag else False
+
+        # SAMPLE AND PREAMP
         if loop.free_running:
-            if d > h:
-                h += (d - h) * (1 - math.exp(-dt / loop.attack_ns))
-            else:
-                h = max(h - loop.droop_mv_per_us * dt * 1e-3, d)
-        elif dark_timer:
-            h += (d - h) * (1 - math.exp(-dt / loop.attack_ns))
-        elif open_now:
-            if n - opened_at < refresh or d > h:
-                h += (d - h) * (1 - math.exp(-dt / loop.attack_ns))
-            elif slewing_down and loop.release_fast_mv_per_us > 0:
-                h -= min(loop.release_fast_mv_per_us * dt * 1e-3, (h - d) * (1 - math.exp(-dt / loop.release_ns)))
-            elif h - d < loop.release_band_mv:
-                h -= min(loop.release_mv_per_us * dt * 1e-3, (h - d) * (1 - math.exp(-dt / loop.release_ns)))
+            sample = True
         else:
-            h = max(h - loop.droop_mv_per_us * dt * 1e-3, 0.0)
+            sample = (window and (touching or not loop.gate_by_contact)) or expired
+        if sample:
+            sampled = h
+        output += (sampled - output) * preamp
 
         # INTEGRATOR
-        error = (h - loop.vsw_mv) * 1e-3 - (g - reference) / loop.dc_gain
-        slewing_down = False
-        closed = not (open_now or loop.free_running)
-        if closed and abs(error) * 1e3 <= loop.linear_mv and not loop.linear_outside_window:
-            rate = 0.0
-        elif error > 0 and closed and not loop.lower_outside_window:
-            rate = 0.0
-        elif abs(error) * 1e3 <= loop.linear_mv:
-            rate = loop.k_per_s * error
-        elif error < 0:
-            rate = -loop.slew_v_per_us * 1e6
-        elif open_now or loop.free_running:
-            rate = loop.slew_down_v_per_us * 1e6
-            slewing_down = True
-        else:
-            rate = loop.k_per_s * loop.linear_mv * 1e-3
-        g = min(max(g + rate * dt * 1e-9, loop.gate_rest_v), loop.gate_top_v)
+        if sample:
+            error = (output - loop.vsw_mv) * 1e-3 - (g - reference) / loop.dc_gain
+            step = min(max(loop.k_per_s * error * dt * 1e-9, -up), down)
+            g = min(max(g + step, loop.gate_rest_v), loop.gate_top_v)
 
-        depth[n], held[n], gate[n] = d, h, g
-    return {"depth": depth, "decision": decision, "window": window, "held": held, "gate": gate}
+        trace["depth"][n], trace["held"][n], trace["preamp"][n], trace["gate"][n] = d, h, output, g
+        trace["decision"][n], trace["window"][n], trace["sample"][n] = decided, window, sample
+    return trace
 
 
 # FIGURES
@@ -272,25 +272,9 @@ def lost_pulses(time_ns, decision, bits, start_ns, latency_ns, bit_ns=BIT_NS):
     return lost
 
 
-def edge_pickup_mv(time_ns, trace, bits, start_ns, from_ns, bit_ns=BIT_NS):
-    """Mean of the depth at each light run's end less the held depth once its window has closed."""
-    gaps = []
-    for first, length in runs(bits):
-        off = start_ns + (first + length) * bit_ns
-        if off < from_ns or off + 40 > time_ns[-1]:
-            continue
-        at_off = np.searchsorted(time_ns, off - 0.7)
-        after = (time_ns > off) & (time_ns < off + 40) & ~trace["window"]
-        closed = np.nonzero(after)[0]
-        if len(closed):
-            gaps.append(trace["depth"][at_off] - trace["held"][closed[0]])
-    if not gaps:
-        raise ModelError("no light run ends inside the record")
-    return float(np.mean(gaps))
-
-
 def prbs_case(law, loop, current_ua, phase, length_us=2.5, start_ns=50.0):
-    """Settling and lost pulses from maximum gain over PRBS-7 rotated by phase sixteenths."""
+    """Settling, lost pulses and the depths of the last microsecond's pulses, from maximum gain over PRBS-7
+    rotated by phase sixteenths."""
     pattern = np.roll(prbs7(), -int(round(phase * 127 / PHASES)))
     bit_count = int(math.ceil((length_us * 1e3 - start_ns) / BIT_NS))
     bits = np.resize(pattern, bit_count)
@@ -298,10 +282,10 @@ def prbs_case(law, loop, current_ua, phase, length_us=2.5, start_ns=50.0):
     light = light_wave(time_ns, bits, start_ns, current_ua)
     trace = simulate(law, loop, time_ns, light)
     pulses = pulse_depths(time_ns, trace["depth"], bits, start_ns)
+    late = [depth for on, _, depth in pulses if on >= start_ns + bit_count * BIT_NS - 1000]
     return {"settle_us": settle_us(pulses, loop.vsw_mv),
             "lost_pulses": lost_pulses(time_ns, trace["decision"], bits, start_ns, loop.latency_ns),
-            "edge_pickup_mv": edge_pickup_mv(time_ns, trace, bits, start_ns, time_ns[-1] - 800),
-            "trace": trace, "time_ns": time_ns}
+            "late_depth_mv": (min(late), max(late)), "trace": trace, "time_ns": time_ns}
 
 
 def step_case(law, loop, current_ua):
@@ -334,21 +318,24 @@ def step_case(law, loop, current_ua):
 
 
 def figures(law, loop, levels_ua=(10.0, 100.0, 500.0), phases=PHASES):
-    """Worst settle_us and lost_pulses over the phases and levels, worst gate_overshoot_pct over the levels."""
-    settle, lost, overshoot = [], 0, []
+    """Worst settle_us, lost_pulses and late pulse depths over the phases and levels, worst
+    gate_overshoot_pct over the levels."""
+    settle, lost, overshoot, late = [], 0, [], []
     for current in levels_ua:
         for phase in range(phases):
             case = prbs_case(law, loop, current, phase)
             settle.append(case["settle_us"])
             lost += case["lost_pulses"]
+            late.extend(case["late_depth_mv"])
         overshoot.append(step_case(law, loop, current)["gate_overshoot_pct"])
-    return {"settle_us": max(settle), "gate_overshoot_pct": max(overshoot), "lost_pulses": lost}
+    return {"settle_us": max(settle), "gate_overshoot_pct": max(overshoot), "lost_pulses": lost,
+            "late_depth_low_mv": min(late), "late_depth_high_mv": max(late)}
 
 
 def first_cut(loop):
     """The first cut's loop: a free-running detector with 20 mV/us of droop and about 70 uS into 3 pF."""
-    return replace(loop, free_running=True, droop_mv_per_us=20.0, k_per_s=70e-6 / 3e-12, slew_v_per_us=2.0,
-                   slew_down_v_per_us=2.0, linear_mv=86.0)
+    return replace(loop, free_running=True, droop_mv_per_us=20.0, k_per_s=70e-6 / 3e-12, slew_up_v_per_us=2.0,
+                   slew_down_v_per_us=2.0, preamp_ns=0.0)
 
 
 # PARAMETERS FROM BLOCK RUNS
@@ -359,7 +346,7 @@ BLOCK_FIGURES = {
     "latency_ns": "latency_ns",
     "window_delay_ns": "window_delay_ns",
     "k_per_s": "k_per_s",
-    "slew_up_v_per_us": "slew_v_per_us",
+    "slew_up_v_per_us": "slew_up_v_per_us",
     "slew_down_v_per_us": "slew_down_v_per_us",
     "dc_gain": "dc_gain",
     "gate_rest_v": "gate_rest_v",
@@ -398,12 +385,12 @@ def gain_law_from_sweep(text, levels_ua):
 def main(argv=None):
     """Worst figures of the loop on an exponential gain law, with Loop fields set as name=value."""
     import argparse
-    import sys
 
     parser = argparse.ArgumentParser(description=main.__doc__)
     parser.add_argument("--rt-kohm", type=float, default=16.0)
-    parser.add_argument("--onset-v", type=float, default=0.5)
-    parser.add_argument("--efold-v", type=float, default=0.036, help="gate for a factor e of transimpedance")
+    parser.add_argument("--onset-v", type=float, default=0.1)
+    parser.add_argument("--efold-v", type=float, default=0.15, help="gate for a factor e of transimpedance")
+    parser.add_argument("--range-mv", type=float, default=550.0, help="largest swing of the TIA")
     parser.add_argument("--phases", type=int, default=PHASES)
     parser.add_argument("settings", nargs="*", help="Loop field=value")
     arguments = parser.parse_args(argv)
@@ -412,15 +399,14 @@ def main(argv=None):
         name, _, value = item.partition("=")
         if name not in Loop.__dataclass_fields__ or not value:
             parser.error(f"not a loop field=value: {item}")
-        kind = type(getattr(Loop(), name))
-        settings[name] = value.lower() in ("1", "true", "yes") if kind is bool else float(value)
-    law = exponential_law(arguments.rt_kohm, arguments.onset_v, arguments.efold_v)
-    loop = replace(Loop(gate_rest_v=arguments.onset_v), **settings)
-    result = figures(law, loop, phases=arguments.phases)
-    pickup = [prbs_case(law, loop, level, 0)["edge_pickup_mv"] for level in (10.0, 100.0, 500.0)]
-    for name, value in result.items():
+        if isinstance(getattr(Loop(), name), bool):
+            settings[name] = value.lower() in ("1", "true", "yes")
+        else:
+            settings[name] = float(value)
+    law = exponential_law(arguments.rt_kohm, arguments.onset_v, arguments.efold_v, range_mv=arguments.range_mv)
+    loop = replace(Loop(), **settings)
+    for name, value in figures(law, loop, phases=arguments.phases).items():
         print(f"{name} = {value:.6g}")
-    print(f"edge_pickup_mv = {max(pickup):.6g}")
     return 0
 
 

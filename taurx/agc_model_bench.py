@@ -16,7 +16,7 @@ LEVELS_UA = (10.0, 100.0, 500.0)
 
 # block bench, its figures and the loop parameter each one sets
 BLOCK_RUNS = {
-    "benches/integrator.sp": {"k_per_s": "k_per_s", "slew_up_v_per_us": "slew_v_per_us",
+    "benches/integrator.sp": {"k_per_s": "k_per_s", "slew_up_v_per_us": "slew_up_v_per_us",
                               "slew_down_v_per_us": "slew_down_v_per_us", "dc_gain": "dc_gain"},
     "benches/agc_model_window.sp": {"window_delay_ns": "window_delay_ns", "gate_rest_v": "gate_rest_v"},
 }
@@ -96,7 +96,7 @@ def main():
         print(f"s_{level:g}u = {slope:.6g}")
     print(f"s_ratio = {max(slopes.values()) / min(slopes.values()):.6g}")
     print(f"travel_v = {law.travel(loop.vsw_mv):.6g}")
-    for name in ("vsw_mv", "tia_ns", "latency_ns", "window_delay_ns", "k_per_s", "slew_v_per_us",
+    for name in ("vsw_mv", "tia_ns", "latency_ns", "window_delay_ns", "k_per_s", "slew_up_v_per_us",
                  "slew_down_v_per_us", "dc_gain", "gate_rest_v"):
         print(f"loop_{name} = {getattr(loop, name):.6g}")
     print(f"settle_us = {result['settle_us']:.6g}")

@@ -7,9 +7,10 @@ import numpy as np
 from taurx.measure import (BIT, MeasureError, bit_errors, crossings, edges_between, latency, lost_pulses, post,
                            pulses, width_distortion)
 
-LIGHT_START = 3.2e-6
+LIGHT_START = 3.2e-6          # channel bench
+COUNT_AFTER = 1e-6            # first light to the counted pattern
 PATTERN = 127 * BIT
-WINDOW = (4.2e-6, 4.2e-6 + PATTERN)
+WINDOW = (LIGHT_START + COUNT_AFTER, LIGHT_START + COUNT_AFTER + PATTERN)
 
 COLUMNS = ["time", "v(out)", "v(en)", "v(cal_done)", "cal", "tia", "dum", "agc_gate", "vsw_drop", "light", "idd"]
 
@@ -37,21 +38,22 @@ def settle_time(light_pulses, depth, target, tolerance=0.05):
     return light_pulses[outside[-1]].end - light_pulses[0].start
 
 
-def own_vsw(time, cal, drop):
+def own_vsw(time, cal, drop, window=WINDOW):
     """Step of the drop across the Vsw resistors between the end of calibration and the counted window."""
     rises, falls = crossings(time, cal, 0.5, +1), crossings(time, cal, 0.5, -1)
     if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0] - 0.2e-6:
         raise MeasureError("cal is not one pulse long enough to read the Vsw resistors")
     calibrating = (time > falls[0] - 0.2e-6) & (time < falls[0] - 0.02e-6)
-    counted = (time >= WINDOW[0]) & (time < WINDOW[1])
+    counted = (time >= window[0]) & (time < window[1])
     return float(np.median(drop[counted]) - np.median(drop[calibrating]))
 
 
 def figures(columns, vdd):
-    """Every figure that the record allows, and the reasons for those it does not."""
+    """Every figure that the record allows, and the reasons for those it does not.
+
+    The light may start at any bit boundary; one pattern is counted from COUNT_AFTER later.
+    """
     time = columns["time"]
-    if time[-1] < WINDOW[1] + 20e-9:
-        raise MeasureError(f"the record ends at {time[-1]:.4g} s, before the counted pattern does")
     light = columns["light"]
     peak = np.max(light)
     if not peak > 0:
@@ -59,8 +61,14 @@ def figures(columns, vdd):
     light_level = light / peak
     out_level = columns["v(out)"] / vdd
     light_pulses = pulses(time, light_level, 0.5)
+    if not light_pulses:
+        raise MeasureError("no whole light pulse in the record")
+    light_start = light_pulses[0].start
+    window = (light_start + COUNT_AFTER, light_start + COUNT_AFTER + PATTERN)
+    if time[-1] < window[1] + 20e-9:
+        raise MeasureError(f"the record ends at {time[-1]:.4g} s, before the counted pattern does")
     out_pulses = pulses(time, out_level, 0.5)
-    counted = [pulse for pulse in light_pulses if WINDOW[0] <= pulse.start < WINDOW[1]]
+    counted = [pulse for pulse in light_pulses if window[0] <= pulse.start < window[1]]
     result, problems = {}, []
 
     def attempt(function):
@@ -75,28 +83,28 @@ def figures(columns, vdd):
         if not len(en_rise) or not len(done_rise):
             raise MeasureError("en or cal_done never rises")
         result["cal_time_us"] = (done_rise[0] - en_rise[0]) * 1e6
-        result["dark_edges"] = edges_between(time, out_level, 0.5, en_rise[0], LIGHT_START)
+        result["dark_edges"] = edges_between(time, out_level, 0.5, en_rise[0], light_start)
 
     def data():
         delay = latency(counted, out_pulses)
-        errors, _ = bit_errors(time, light_level, out_level, LIGHT_START, delay, WINDOW)
+        errors, _ = bit_errors(time, light_level, out_level, light_start, delay, window)
         if "dark_edges" not in result:
             raise MeasureError("bit errors need the dark edges as well")
         result["errors"] = errors + result["dark_edges"]
-        result["lost_ones"] = lost_pulses(counted, out_pulses, delay, WINDOW)
+        result["lost_ones"] = lost_pulses(counted, out_pulses, delay, window)
         result["latency_ns"] = delay * 1e9
-        distortion = width_distortion(light_pulses, out_pulses, delay, WINDOW) * 1e9
+        distortion = width_distortion(light_pulses, out_pulses, delay, window) * 1e9
         result["pwd_ns"] = [float(np.max(distortion)), float(np.min(distortion))]
 
     def regulation():
-        vsw = own_vsw(time, columns["cal"] / vdd, columns["vsw_drop"])
+        vsw = own_vsw(time, columns["cal"] / vdd, columns["vsw_drop"], window)
         depth = swings(time, columns["tia"], columns["dum"], light_pulses)
         result["vsw_mv"] = vsw * 1e3
-        result["swing_mv"] = float(np.mean(depth[[p.start >= WINDOW[0] for p in light_pulses]])) * 1e3
+        result["swing_mv"] = float(np.mean(depth[[p.start >= window[0] for p in light_pulses]])) * 1e3
         result["agc_settle_us"] = settle_time(light_pulses, depth, vsw) * 1e6
 
     def supply():
-        receiving = time >= WINDOW[0]
+        receiving = time >= window[0]
         current, when = columns["idd"][receiving], time[receiving]
         result["idd_ma"] = float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(when))
                                  / (when[-1] - when[0])) * 1e3

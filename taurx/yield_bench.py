@@ -80,7 +80,8 @@ def finish_offsets(folder, process):
 
 LOGIC_BUFFERS = ("xbt", "xba", "xbsa", "xbcal", "xbdone", "xbq")
 DECISION = ("xsa1", "xsa2", "xd2c")
-FLOATING = ("pre_p", "pre_n", "sa_clk", "cal_done")
+# out also feeds the AGC's window; held low at DC, the timer keeps the loop running as in the dark.
+FLOATING = ("pre_p", "pre_n", "sa_clk", "cal_done", "out")
 PINS = ("t7 t6 t5 t4 t3 t2 t1 t0 a6 a5 a4 a3 a2 a1 a0 cal vg_hold hold")
 
 

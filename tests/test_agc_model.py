@@ -9,7 +9,8 @@ from taurx.light import prbs7
 from taurx.model import ModelError
 
 LAW = loop_model.exponential_law(16.0, 0.5, 0.036)
-LOOP = loop_model.Loop(gate_rest_v=0.5)
+SIZED_LAW = loop_model.exponential_law(16.0, 0.1, 0.15, range_mv=550.0)    # S = 0.5 and 550 mV of range, near the TIA
+LOOP = loop_model.Loop()
 
 
 # GAIN LAW
@@ -18,6 +19,8 @@ def test_exponential_law_slope_and_travel():
     assert LAW.slope(100.0, 80.0) == pytest.approx(80.0 / 36.0, rel=1e-3)
     assert LAW.settled_gate(500.0, 80.0) == pytest.approx(0.5 + 0.036 * math.log(100.0), abs=1e-4)
     assert LAW.travel(80.0) == pytest.approx(0.036 * math.log(100.0), abs=2e-3)
+    assert SIZED_LAW.swing(0.1, 500.0) == pytest.approx(550.0)
+    assert SIZED_LAW.slope(500.0, 75.0) == pytest.approx(0.5, rel=1e-3)
 
 
 def test_law_between_levels_follows_log_current():
@@ -45,19 +48,21 @@ def test_law_from_sweep_and_garbled_lines():
 
 # BLOCK FIGURES
 
-FIGURES = {"vsw_mv": 75.0, "tia_ns": 2.1, "latency_ns": 2.2, "window_delay_ns": 3.1, "k_per_s": 3.5e6,
-           "slew_up_v_per_us": 1.9, "slew_down_v_per_us": 2.2, "dc_gain": 8000.0, "gate_rest_v": 0.45}
+FIGURES = {"vsw_mv": 75.0, "tia_ns": 2.1, "latency_ns": 2.2, "window_delay_ns": 3.1, "k_per_s": 8.0e7,
+           "slew_up_v_per_us": 4.9, "slew_down_v_per_us": 5.6, "dc_gain": 8000.0, "gate_rest_v": 0.12}
 
 
 def test_loop_from_figures():
     text = "\n".join(f"{name} = {value}" for name, value in FIGURES.items())
     loop = loop_model.loop_from_figures(text)
-    assert (loop.k_per_s, loop.slew_v_per_us, loop.slew_down_v_per_us) == (3.5e6, 1.9, 2.2)
-    assert loop.gate_rest_v == 0.45
+    assert (loop.k_per_s, loop.slew_up_v_per_us, loop.slew_down_v_per_us) == (8.0e7, 4.9, 5.6)
+    assert loop.gate_rest_v == 0.12
+    assert loop.threshold == 37.5
+    assert loop.contact_ns == LOOP.contact_ns
 
 
 @pytest.mark.parametrize("name, value", [("k_per_s", None), ("k_per_s", "fast"), ("dc_gain", "-5"),
-                                         ("tia_ns", "nan")])
+                                         ("tia_ns", "nan"), ("slew_up_v_per_us", "0")])
 def test_loop_from_missing_or_garbled_figure(name, value):
     figures = dict(FIGURES)
     if value is None:
@@ -68,64 +73,95 @@ def test_loop_from_missing_or_garbled_figure(name, value):
         loop_model.loop_from_figures("\n".join(f"{key} = {number}" for key, number in figures.items()))
 
 
+@pytest.mark.parametrize("field", [dict(contact_ns=-1.0), dict(threshold_mv=0.0), dict(gate_rest_v=1.8),
+                                   dict(release_mv_per_us=math.inf)])
+def test_loop_refuses_bad_fields(field):
+    with pytest.raises(ModelError):
+        loop_model.Loop(**field)
+
+
 # LOOP
 
-def test_first_order_loop_has_its_time_constant():
-    """Linear range only, a fast TIA and a detector that follows both ways: error decays with 1/(K S)."""
-    loop = replace(LOOP, tia_ns=0.01, attack_ns=0.05, release_ns=0.05, release_mv_per_us=1e6,
-                   release_band_mv=1e3, latency_ns=0.0, window_delay_ns=0.2, dc_gain=1e12)
-    time_ns = np.arange(0.0, 600.0, 0.1)
-    settled = LAW.settled_gate(100.0, 80.0)
+def test_free_running_loop_has_its_time_constant():
+    """Timer expired throughout, fast TIA and detector, no preamp lag: the error decays with 1/(K S)."""
+    loop = replace(LOOP, tia_ns=0.01, attack_ns=0.05, release_mv_per_us=1e6, preamp_ns=0.0, threshold_mv=1e4,
+                   dc_gain=1e12)
+    time_ns = np.arange(0.0, 60.0, 0.1)
+    settled = LAW.settled_gate(100.0, 75.0)
     trace = loop_model.simulate(LAW, loop, time_ns, np.full_like(time_ns, 100.0), gate_v=settled - 0.004,
-                                held_mv=80.0)
-    error = trace["held"] - 80.0
-    early, late = np.searchsorted(time_ns, 50.0), np.searchsorted(time_ns, 300.0)
+                                held_mv=75.0, dark=True)
+    assert trace["sample"].all() and not trace["decision"].any()
+    error = trace["held"] - 75.0
+    early, late = np.searchsorted(time_ns, 10.0), np.searchsorted(time_ns, 40.0)
     tau = (time_ns[late] - time_ns[early]) / math.log(error[early] / error[late])
-    assert tau == pytest.approx(1e9 / (4e6 * 80.0 / 36.0), rel=0.03)
+    assert tau == pytest.approx(1e9 / (loop.k_per_s * LAW.slope(100.0, 75.0)), rel=0.03)
 
 
-def gate_ripple_mv(loop):
-    bits = np.resize(prbs7(), 300)
-    time_ns = np.arange(0.0, 50.0 + 300 * 12.5, 0.1)
-    light = loop_model.light_wave(time_ns, bits, 50.0, 100.0)
-    trace = loop_model.simulate(LAW, loop, time_ns, light, gate_v=LAW.settled_gate(100.0, 80.0), held_mv=80.0)
+def settled_record(law, loop, bits, current_ua=100.0):
+    time_ns = np.arange(0.0, 50.0 + len(bits) * 12.5, 0.1)
+    light = loop_model.light_wave(time_ns, bits, 50.0, current_ua)
+    trace = loop_model.simulate(law, loop, time_ns, light, gate_v=law.settled_gate(current_ua, loop.vsw_mv),
+                                held_mv=loop.vsw_mv)
     last = time_ns > time_ns[-1] - 1500.0
-    return 1e3 * np.ptp(trace["gate"][last])
+    lost = loop_model.lost_pulses(time_ns, trace["decision"], bits, 50.0, loop.latency_ns)
+    return 1e3 * np.ptp(trace["gate"][last]), lost
 
 
 def test_first_cut_limit_cycles_and_new_loop_holds():
-    assert gate_ripple_mv(loop_model.first_cut(LOOP)) > 2.0
-    assert gate_ripple_mv(LOOP) < 0.5
-    assert loop_model.step_case(LAW, loop_model.first_cut(LOOP), 100.0)["gate_overshoot_pct"] > 20.0
+    prbs = np.resize(prbs7(), 300)
+    sparse = np.resize([1, 0, 0, 0, 0, 0, 0, 0], 300)
+    first_cut = loop_model.first_cut(LOOP)
+    assert settled_record(LAW, first_cut, prbs)[0] > 2.0
+    assert settled_record(LAW, first_cut, sparse)[0] > 50.0
+    ripple, lost = settled_record(LAW, LOOP, sparse)
+    assert ripple < 1.0 and lost == 0
+    # Over PRBS-7 the gate of the new loop still moves by about 4 mV, because each run length is
+    # sampled with its own edge error. That is pattern ripple, not a cycle.
+    ripple, lost = settled_record(LAW, LOOP, prbs)
+    assert ripple < 5.0 and lost == 0
+
+
+def test_step_overshoot():
     assert loop_model.step_case(LAW, LOOP, 100.0)["gate_overshoot_pct"] < 10.0
+    assert loop_model.step_case(SIZED_LAW, LOOP, 100.0)["gate_overshoot_pct"] < 10.0
+    assert loop_model.step_case(LAW, loop_model.first_cut(LOOP), 100.0)["gate_overshoot_pct"] > 20.0
 
 
 def test_new_loop_acquires_from_maximum_gain():
-    case = loop_model.prbs_case(LAW, LOOP, 500.0, 3)
+    case = loop_model.prbs_case(SIZED_LAW, LOOP, 500.0, 12)
     assert case["lost_pulses"] == 0
-    assert 0.0 < case["settle_us"] < 0.5
-    assert 0.0 < case["edge_pickup_mv"] < 0.2
+    assert 0.3 < case["settle_us"] < 1.0
+
+
+def test_contact_gating_holds_the_regulation():
+    ungated = replace(LOOP, gate_by_contact=False, release_outside_window=True)
+    gated = loop_model.prbs_case(SIZED_LAW, LOOP, 500.0, 10)
+    loose = loop_model.prbs_case(SIZED_LAW, ungated, 500.0, 10)
+    assert gated["settle_us"] < 1.0 and gated["lost_pulses"] == 0
+    assert loose["settle_us"] > 2.0 and loose["lost_pulses"] > 10
 
 
 def test_timer_raises_the_gain_after_dark():
-    time_ns = np.arange(0.0, 3000.0, 0.1)
-    trace = loop_model.simulate(LAW, LOOP, time_ns, np.zeros_like(time_ns), gate_v=0.8, held_mv=80.0)
-    assert trace["gate"][np.searchsorted(time_ns, 900.0)] > 0.75
-    assert trace["gate"][-1] == pytest.approx(LOOP.gate_rest_v)
+    time_ns = np.arange(0.0, 1500.0, 0.1)
+    trace = loop_model.simulate(SIZED_LAW, LOOP, time_ns, np.zeros_like(time_ns), gate_v=0.8, held_mv=75.0)
+    assert trace["gate"][np.searchsorted(time_ns, 990.0)] == 0.8
+    rest = np.nonzero(trace["gate"] <= LOOP.gate_rest_v)[0]
+    travel_ns = (0.8 - LOOP.gate_rest_v) / LOOP.slew_up_v_per_us * 1e3
+    assert len(rest) and time_ns[rest[0]] < LOOP.timer_us * 1e3 + travel_ns + 30.0
 
 
 # FIGURES OF A RECORD
 
 def test_settle_and_lost_pulses_on_known_records():
-    pulses = [(0.0, 12.5, 100.0), (50.0, 62.5, 79.0), (100.0, 112.5, 90.0), (150.0, 162.5, 80.0)]
-    assert loop_model.settle_us(pulses, 80.0) == pytest.approx(0.1125)
-    assert loop_model.settle_us(pulses[3:], 80.0) == 0.0
+    pulses = [(0.0, 12.5, 100.0), (50.0, 62.5, 74.0), (100.0, 112.5, 85.0), (150.0, 162.5, 75.0)]
+    assert loop_model.settle_us(pulses, 75.0) == pytest.approx(0.1125)
+    assert loop_model.settle_us(pulses[3:], 75.0) == 0.0
     bits = np.array([1, 0, 0, 1, 1, 0, 0, 0, 1, 0])
     time_ns = np.arange(0.0, 200.0, 0.1)
     decision = ((time_ns > 5) & (time_ns < 15)) | ((time_ns > 110) & (time_ns < 120))
     assert loop_model.lost_pulses(time_ns, decision, bits, 0.0, 2.5) == 1
     with pytest.raises(ModelError):
-        loop_model.settle_us([], 80.0)
+        loop_model.settle_us([], 75.0)
 
 
 # BLOCK RUNS OF THE MODEL BENCH

@@ -1,45 +1,67 @@
 # AGC loop model
 
-The loop is sized with a behavioural model of its own before its transistors (taurx/agc_model.py). It steps the loop every 0.1 ns over PRBS-7 and over the loops bench's amplitude steps. Its parts are:
+The AGC loop was sized with a behavioural model (taurx/agc_model.py) before its transistors. It steps the loop every 0.1 ns over PRBS-7 and over the loops bench's amplitude steps. Everything is in depth, the drop of tia_out below its dark level in mV, so light gives a positive depth. The model contains:
 
 - a gain law, the DC swing of the true TIA against the gate at 10, 100 and 500 uA, interpolated in log swing against the gate and in log current between the levels (from the TIA pair's DC sweep, benches/agc_model_law.sp, in the command bench);
-- a first-order TIA output of time constant tia_ns, and a decision at half of Vsw after latency_ns;
-- a window that opens window_delay_ns after the decision rises and closes when it falls;
-- a true detector whose hold, inside the window, is refreshed both ways for refresh_ns, follows deeper levels with attack_ns, and follows shallower ones at release_mv_per_us only while its input is within release_band_mv of the hold; outside the window it holds;
-- a fast release, with the time constant release_ns and no slew limit, while the integrator slews toward lower gain;
-- the replica on the dummy, which sees a steady level, so the held depth is the swing the preamp reads;
-- an integrator with K (gate rate per volt of swing error) over +-20 mV, a slew of 2 V/us beyond it toward higher gain at any time and toward lower gain only while the window is open, and a finite DC gain;
-- a gate clamped between its dark rest and the supply, and a timer that puts both holds in track when no '1' has been decided for 1 us.
+- a first-order TIA output that moves toward the law's swing with tia_ns;
+- a decision, the depth above threshold_mv delayed by latency_ns, and a window that opens once the decision has been high for window_delay_ns and closes when it falls;
+- a timer that expires when the decision has had no rising edge for timer_us;
+- a true minimum detector whose hold follows deeper depths with attack_ns and shallower ones at release_mv_per_us, the latter only while the window is open or the timer has expired;
+- contact, the depth within contact_mv of the hold on the shallow side, seen contact_ns late;
+- the sample, asserted while the window is open and contact is seen, or while the timer has expired. The preamp's input tracks the hold only while the sample is asserted, and its output follows with preamp_ns;
+- the replica on the dummy, which sees a steady level, so the held depth is what the preamp reads;
+- an integrator that moves the gate at k_per_s per volt of error while the sample is asserted and holds otherwise. The error is the preamp output less Vsw, less the gate's distance from mid-range over dc_gain. The rate is clipped to slew_up_v_per_us toward higher gain (gate down) and slew_down_v_per_us toward lower gain, and the gate is clamped between gate_rest_v and gate_top_v.
 
-It prints settle_us (first pulse to the end of the last pulse whose depth is outside 5% of Vsw, as the channel bench judges agc_settle), lost_pulses (light runs with no decided '1') and gate_overshoot_pct (the loops bench's measure on the gate averaged over each 200 ns period), each the worst over 16 start phases of PRBS-7 and over 10, 100 and 500 uA.
+A case started from the dark begins at gate_rest_v with the timer expired. A case started from a settled gate begins with the timer cleared.
+
+| field | default | unit |
+|---|---|---|
+| vsw_mv | 75 | mV |
+| threshold_mv | vsw_mv / 2 | mV |
+| tia_ns | 2.5 | ns |
+| latency_ns | 2.0 | ns |
+| window_delay_ns | 3.0 | ns |
+| attack_ns | 0.5 | ns |
+| release_mv_per_us | 3000 | mV/us |
+| contact_mv | 1.0 | mV |
+| contact_ns | 2.0 | ns |
+| preamp_ns | 3.0 | ns |
+| k_per_s | 8.7e7 | /s per V |
+| slew_up_v_per_us, slew_down_v_per_us | 5.3 | V/us |
+| dc_gain | 5000 | |
+| gate_rest_v, gate_top_v | 0.1, 1.8 | V |
+| timer_us | 1.0 | us |
+
+Three flags are kept for comparisons. gate_by_contact set false samples during the whole window, release_outside_window lets the hold release at any time, and free_running gives the first cut's loop (`first_cut`), with a hold that droops at droop_mv_per_us toward the depth and an integrator that is never gated (about 70 uS into 3 pF, 2 V/us).
+
+The command prints settle_us (first pulse to the end of the last pulse whose depth is outside 5% of Vsw, as the channel bench judges agc_settle), lost_pulses (light runs with no decided '1'), gate_overshoot_pct (the loops bench's measure on the gate averaged over each 200 ns period) and the lowest and highest pulse depth in the last microsecond of the PRBS-7 records. Each is the worst over the start phases and over 10, 100 and 500 uA, and the PRBS-7 records start from the dark.
 
 ## What the model showed
 
-All figures in this section are from the model alone, on the exponential law that its tests use (16 kOhm up to an onset of 0.5 V, a factor e of transimpedance every 36 mV of gate, so S = 2.2 at Vsw = 80 mV), run as `python3 -m taurx.agc_model --phases 4 NAME=VALUE ...` over four of the sixteen phases.
+All figures in this section are from the model alone. They were run as `python3 -m taurx.agc_model --phases 4 NAME=VALUE ...`, so over the first four of the sixteen phases, on the command's default exponential law: 16 kOhm up to a gate of 0.1 V, a factor e of transimpedance every 150 mV of gate, and the swing cut at 550 mV. That gives S = 0.5 at Vsw = 75 mV, near the TIA's own law. The last row uses `--onset-v 0.5 --efold-v 0.036` (S = 2.1).
 
-| variant | settle_us | lost_pulses | gate_overshoot_pct | edge_pickup_mv |
+| variant | settle_us | lost_pulses | gate_overshoot_pct | late depths (mV) |
 |---|---|---|---|---|
-| as sized (defaults, K 4e6) | 0.36 | 0 | 0.68 | 0.16 |
-| no fast release while slewing (`release_fast_mv_per_us=0`) | 2.45 | 161 | 0.68 | 0.16 |
-| the same with a slew of 0.5 V/us toward lower gain | 1.14 | 0 | 0.68 | 0.16 |
-| no band on the slow release (`release_band_mv=1000`) | 0.31 | 0 | 0.39 | 0.98 |
-| no refresh at the window's opening (`refresh_ns=0`) | 2.45 | 295 | 6.99 | -55 |
-| first cut (free-running detector, 20 mV/us droop, 70 uS into 3 pF), from the settled gate | | | 72 | |
+| as sized (defaults) | 0.76 | 0 | 0 | 75.0 to 78.7 |
+| contact ignored, hold released at any time (`gate_by_contact=0 release_outside_window=1`) | 2.45 | 24 | 0 | 75.8 to 80.9 |
+| contact ignored (`gate_by_contact=0`) | 2.45 | 211 | 0 | 2.9 to 279 |
+| hold released at any time (`release_outside_window=1`) | 0.60 | 0 | 0 | 75.0 to 78.7 |
+| contact seen after 0.7 ns, no preamp lag (`contact_ns=0.7 preamp_ns=0`) | 0.71 | 0 | 0 | 74.7 to 76.7 |
+| first cut (`free_running=1 droop_mv_per_us=20 k_per_s=2.333e7 slew_up_v_per_us=2 slew_down_v_per_us=2 preamp_ns=0`) | 2.45 | 525 | 36 | 0.0 to 0.1 |
+| as sized, S = 2.1 | 2.45 | 0 | 0 | 76.2 to 80.8 |
 
-- A hold that only follows shallower levels at a slew the edge cannot disturb (0.2 V/us) misses a gain cut made at 2 V/us of gate inside a long run. The slew then carries on, the next pulses fall under the threshold, and the loop waits for the timer (the review's case D1). The fix is a release with no slew limit while, and only while, the integrator slews toward lower gain. When a run ends during the slew the hold picks up some of the edge, which reads as a smaller swing and ends the slew early, so the error is on the safe side, and the next window refreshes the hold.
-- The window closes only when the decision falls, after tia_out has already risen past half swing. A release that follows the input all the way up there takes about 1 mV of that edge into the hold. Limiting the slow release to inputs within 3 mV of the hold keeps the pickup at 0.16 mV, inside the 0.2 mV of the detector's budget line.
-- A hold that is not refreshed when the window opens keeps the first pulse's deep minimum through the whole acquisition.
-- The first cut's loop cycles in the model as it did on the loops bench: with the gate started at its settled value, the gate moves by 5.3 mV peak to peak at 100 uA against 0.14 mV for the new loop (test_first_cut_limit_cycles_and_new_loop_holds).
+A settle_us of 2.45 means the record never settled. The run with all sixteen phases gives the same figures as the first row.
 
-## Integrator gain against S
+- Contact gating is what keeps the regulation. Without it the integrator reads a hold that has not yet come down after a gain cut, so it cuts the gain further, the pulses fall under the threshold and the loop waits for the timer. Releasing the hold at any time shortens that wait but still loses pulses, while with contact gating the release outside the window does no harm.
+- The regulated depth sits above Vsw. The sample stays asserted for contact_ns after contact is lost at the end of a run, and the hold releases 3 mV/ns inside the window, so the preamp takes in a hold up to 6 mV too shallow. The preamp's lag then carries that value into the start of the next sample. The loop balances this by running deeper, so the late pulses reach 78.7 mV against the 78.75 mV edge of the settling band. With a contact delay of 0.7 ns and no preamp lag the late pulses stay within 74.7 to 76.7 mV. At S = 2.1 they reach 80.8 mV and settle_us is never met, so contact_ns times release_mv_per_us must be kept small.
+- The first cut's hold droops at only 20 mV/us, so after the first deep pulse from the dark it keeps the gate at its top and every later pulse is lost.
+- From a settled gate over PRBS-7 at 100 uA on the S = 2.1 law, the first cut's gate moves by more than 2 mV peak to peak and the new loop's by less than 5 mV, with no lost pulse. With one '1' in eight, the first cut cycles over more than 50 mV of gate and the new loop stays within 1 mV, so the new loop's movement over PRBS-7 comes from the run lengths and is not a cycle (test_first_cut_limit_cycles_and_new_loop_holds).
 
-The sampled nature of the loop sets the integrator's gain. The detector is refreshed once per run of '1's, and the linear path acts on the held value through every '0' run, so a large K S overshoots on the loops bench's 100 ns gaps. A small K S makes the linear tail of the acquisition slow. Same model, four phases, K and the law varied:
+## The loop as built
 
-| K (/s per V) | linear range | S 4 | S 2.2 | S 1 |
-|---|---|---|---|---|
-| 4e6 | +-20 mV | settle 1.34 us, 21 lost, overshoot 47% | 0.36 us, 0.7% | 0.63 us, 0.1% |
-| 3e6 | +-20 mV | 0.44 us, 4.2% | 0.35 us, 0.0% | 0.76 us, 0.4% |
-| 2e6 | +-20 mV | 0.35 us, 0.0% | 0.45 us, 0.0% | 1.08 us, 1.3% |
-| 2e6 | +-10 mV | 0.45 us, 75% | | |
+The transistors follow the model's structure (spice/agc.spice, note "AGC acquisition from maximum gain"), with these differences, which the model does not contain:
 
-K near 3e6 /s per volt of swing error, with the linear range kept at +-20 mV, settles within 0.5 us with at most 5% of gate overshoot for S from about 1.5 to 4. The plan's 4e6 with S up to 4 overshoots in this model. S therefore has to stay within a factor of about 2.7 over 10 to 500 uA for 0.5 us of model settling, tighter than the factor of 4 of the project row, and the loops bench on transistors is the judge.
+- The release is 4 V/us, and 16 V/us while the preamp reads about 20 mV or more of error, which keeps acquisition from waiting on contact.
+- The integrator starts 2.5 ns after each sample, so the preamp's lag does not carry the previous sample into the next one. This is what the model's late depths above Vsw came from.
+- The integrator takes about 400 uS per volt of swing error at tt and 250 uS at ss_hot, about 1.2e8 and 7.5e7 /s per volt on the gate's 3.3 pF (a DC run of the channel with the gate forced at 0.93 V and the light swept from 8 to 13 uA, a scratch deck that is not committed), and about 8 uA at most.
+- The gate rests at a dark clamp near 0.55 to 0.65 V, not at 0.1 V.
