@@ -24,7 +24,7 @@ limiter, trim DAC and StrongARM taken from their extracted layouts where the sta
      - blocks agc_settle
      - Detector with fast release while the preamp error is outside a window, clamped gate
        travel, settling judged against the sample's own Vsw
-     - channel at 500u, every corner (agc_settle_us); loops (agc_overshoot_pct). Open: the loop does not wind up, but the swing follows the pattern by more than 5% pulse by pulse, so agc_settle misses at every corner. There is no separate clamp on the gate; its travel is limited by the integrator's slew only
+     - channel at 500u, every corner (agc_settle_us); loops (agc_overshoot_pct); acquire from maximum gain at 10 to 500 uA. Open: the sampled loop does not wind up and the gate is within 20 mV of its end 0.32 to 0.76 us after the first light, but the swing stands 5.0 to 14.8% above its own Vsw, so agc_settle misses at every corner (CI run of 7e939f9). A dark clamp holds the gate one Vgs above ground
    * - R2
      - TIA pair and detector offsets put the threshold beside the real midpoint by about
        1.5 mV rms, hidden by a threshold error taken against the dummy
@@ -223,9 +223,11 @@ Review of the AGC loop
 After the corners, the drawn core and the model, six binding rows still missed through the AGC
 loop. The loops bench was rerun with the detector, preamp and gate nets saved, five threshold
 samples of an unused seed were run at ss_cold, and the revised plan, the netlists and a
-behavioural model of the loop were read and recalculated (D0 to D5). Nothing of the new loop is
-in the channel on main yet; its blocks are on the branch agc-loop (note "Windowed AGC loop,
-first cut").
+behavioural model of the loop were read and recalculated (D0 to D5). The channel now has a
+sampled loop (note "AGC acquisition from maximum gain"): both holds release at a constant rate,
+and the preamp reads them only inside a window from the decision while the true detector is in
+contact with its input. The TIA and integrator changes of D2, D4 and D5 are on the branch
+agc-loop only (note "Windowed AGC loop, first cut").
 
 .. list-table::
    :header-rows: 1
@@ -245,20 +247,19 @@ first cut").
        threshold_yield, model_agreement
      - Detectors refreshed in a window that each decided '1' opens, held outside it, the replica
        switched alike; a linear integrator near 4e6 /s per volt of swing error
-     - loops and channel benches, the loop model (taurx/agc_model.py, 17 tests on main). Open:
-       the first cut is still in the channel. On the branch the best of five attempts meets
-       agc_stability at tt at 10, 100 and 500 uA (7.1 to 11.2%) with 34% on the TIA step at
-       100 and 500 uA
+     - loops, channel and acquire benches, the loop model (taurx/agc_model.py and its tests).
+       The channel has a sampled loop instead: holds read only inside the window while the true
+       detector is in contact, constant release, an integrator of about 1.2e8 /s per volt that
+       runs only while sampling. Open: the loop still cycles at ff_cold and 100 uA (agc_stability 218.5%); 0.4 to 18.0% at the other 11 points (loops, CI run of 7e939f9)
    * - D1
      - A minimum detector reset at a '1' does not see a gain cut inside a long run, so the gate
        runs far past its point and the next pulses are lost
      - blocks agc_settle, function, agc_stability
-     - The hold follows its input both ways while the gain slews down, and the slew toward
-       lower gain runs only in the window. On the branch this refresh also follows the pulse's
-       trailing edge during the decision's latency; the next attempt needs a hold that stops
-       before the edge
-     - the channel prints lost_ones, the loop model prints lost_pulses, the branch's
-       missing_pulse bench prints no_light's timing (met at tt and 10 uA). Open
+     - The holds release at a constant 4 V/us, 12 uA more while the preamp reads a large error,
+       and a sample ends when the true detector leaves contact, before the trailing edge
+     - the channel and acquire benches print lost_ones, the loop model prints lost_pulses. No
+       pulse lost at 10, 50, 150 and 500 uA from maximum gain at the four corners (acquire, CI
+       run of 7e939f9); the missing-pulse output is not built
    * - D2
      - A slew limited for stale readings settles in 1.0 to 2.4 us, and the gate travel at
        ss_cold was about 0.94 V with a dead band between the two AGC devices
@@ -266,9 +267,9 @@ first cut").
      - A control gain of about 2 on the AGC gates, a wide device on a follower, the low-range
        gate overlapping its onset and a dark clamp (branch agc-tia)
      - tia_dc prints S and the travel (rows gain_law_ratio and gate_travel on the branch).
-       Open: 0.36, 0.36 and 0.45 V of travel and S ratios of 2.3, 3.3 and 1.9 at tt, ss_cold
-       and ss_hot with the first-cut loop's swing, but 138 at tt once the merged loop settles
-       at 151 mV, and no operating point at ss_cold or ss_hot on the merged branch
+       Open: the dark clamp is in the channel, and the gate moves from its dark rest at 0.55 to
+       0.63 V to 1.26 to 1.41 V at 500 uA over the corners (channel, CI run of 7e939f9); the
+       gain-law changes are on the branch only
    * - D3
      - SA2 reading the integrator's output would see every earlier trial and move 0.2 times
        the swing error in the 50 ns before its strobe
@@ -292,3 +293,9 @@ first cut").
      - 0.29 pF across Rf, so the 10 uA overshoot is 0.2% or less (branch agc-tia)
      - tia_step (row tia_overshoot_10u on the branch: 0.002 to 0.04% at the four corners with
        the gate held); the detector's overshoot gap on main. Open: not in the channel
+   * - D6
+     - From maximum gain the held minimum drooped at 20 mV/us; pulses were lost from 10 to
+       500 uA
+     - blocks function, PWD
+     - Sampled loop (D0, D1); shunt drive from dum_out
+     - acquire rows: met at four corners; crossings not run

@@ -1,6 +1,6 @@
 # taurx
 
-taurx is the optical input channel of an isolated gate driver on SKY130. It takes 10 to 500 uA of photocurrent at 80 Mbit/s from a 2 pF photodiode and gives a CMOS data edge on `out`. A shunt-feedback TIA with automatic gain control holds the output swing near Vsw (61 to 78 mV over the corners in the CI run of 1a948b6) over the whole input range: a MOS device across the poly feedback resistor, driven by an active minimum detector and a slow OTA integrator, lowers the transimpedance as the light grows. A matched dummy TIA, loaded with a MIM capacitor equal to the photodiode and sharing the AGC gate, gives the pseudo-differential reference. A limiting chain with a trim DAC on its input, a differential-to-CMOS converter and two StrongARM comparators complete the channel. At every enable a calibration FSM nulls the AGC and chain offsets by two SAR searches at dark and then sets the threshold at half the regulated swing. Vsw is 80 units of the trim DAC's own array through four of the limiter's Rt unit resistors, so the threshold code of 80 tracks it over the corners.
+taurx is the optical input channel of an isolated gate driver on SKY130. It takes 10 to 500 uA of photocurrent at 80 Mbit/s from a 2 pF photodiode and gives a CMOS data edge on `out`. A shunt-feedback TIA with automatic gain control holds the output swing near Vsw (61 to 78 mV over the corners in the CI run of 1a948b6) over the whole input range: a MOS device across the poly feedback resistor, driven by an active minimum detector and a slow OTA integrator, lowers the transimpedance as the light grows. The integrator acts only on samples of the detector holds, taken inside a window that each decision opens while the detector is in contact with its input, and after about 1 us without a decision the loop runs free, so in the dark the gain rests at its maximum. A matched dummy TIA, loaded with a MIM capacitor equal to the photodiode and sharing the AGC gate, gives the pseudo-differential reference. A limiting chain with a trim DAC on its input, a differential-to-CMOS converter and two StrongARM comparators complete the channel. At every enable a calibration FSM nulls the AGC and chain offsets by two SAR searches at dark and then sets the threshold at half the regulated swing. Vsw is 80 units of the trim DAC's own array through four of the limiter's Rt unit resistors, so the threshold code of 80 tracks it over the corners.
 
 The circuits are hand-written SPICE on the kit's 1.8 V devices, res_high_po and cap_mim_m3_1, simulated in ngspice. The calibration logic is SystemVerilog, run in the channel benches through ngspice's d_cosim with Icarus.
 
@@ -19,29 +19,33 @@ The circuits are hand-written SPICE on the kit's 1.8 V devices, res_high_po and 
 
 ## Results
 
-All figures below are from the clean-clone CI run of commit 9468b85 on this machine (8 cores, 3907 s), which ended in SIGNOFF OPEN with every failing item on the pending list, except where a row names another run. Everything is schematic simulation in ngspice, with the limiter, trim DAC and StrongARM taken from their extracted layouts (Magic, capacitance only), except the rows marked model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). Each CI run writes its own table to build/signoff/taurx/spec/table.md, and what is open is listed with its figure in signoff/pending. The datasheet (doc/datasheet.md) gives the channel's use, its characteristics and curves from the same run.
+All figures below are from the clean-clone CI run of commit 7e939f9 on this machine (8 cores), read from its run folders while it was still running after 105 minutes, except where a row names another run. That run cannot end in SIGNOFF OPEN: it still listed the ripple row, which it met, and it did not list agc_stability, which misses at ff_cold and 100 uA; signoff/pending has both corrected since, and CI has not been run on the corrected list. Everything is schematic simulation in ngspice, with the limiter, trim DAC and StrongARM taken from their extracted layouts (Magic, capacitance only), except the rows marked model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). Each CI run writes its own table to build/signoff/taurx/spec/table.md, and what is open is listed with its figure in signoff/pending. The datasheet (doc/datasheet.md) gives the channel's use, its characteristics and curves from the same run.
 
 | row | limit | figure, worst over the corners | bench | status |
 |---|---|---|---|---|
 | PRBS-7 bit errors at 10 and 500 uA, after calibration | 0 | 0 at every corner | channel | met |
-| pulse-width distortion at 10 uA | within 1.5 ns | -1.07 to +1.96 ns at ss_hot; +0.10 to +0.45 ns elsewhere | channel | missed at ss_hot |
-| pulse-width distortion at 500 uA | within 1.5 ns | -0.59 to +0.75 ns | channel | met |
-| AGC settled within 5% of its own Vsw | 1 us | not settled in the 2.7 us record | channel | missed |
+| pulse-width distortion at 10 uA | within 1.5 ns | -0.05 to +0.14 ns | channel | met |
+| pulse-width distortion at 500 uA | within 1.5 ns | +0.09 to +0.60 ns | channel | met |
+| PRBS-7 bit errors from maximum gain, light 1.75 us after cal_done, 10, 50, 150 and 500 uA | 0 | 0 at every corner and level | acquire | met |
+| pulse-width distortion at 10 uA from maximum gain | within 1.5 ns | -0.05 to +0.14 ns | acquire | met |
+| pulse-width distortion at 500 uA from maximum gain | within 1.5 ns | +0.09 to +0.60 ns | acquire | met |
+| the same at 10 uA, typical devices at 1.62 V and 125 C | 0 errors, within 1.5 ns | 0 errors, +0.04 to +0.19 ns | acquire | met |
+| AGC settled within 5% of its own Vsw | 1 us | not settled: at 500 uA the swing stands 5.0 to 14.8% above its own Vsw (14.8% at ss_hot) | channel | missed |
 | calibration time after en | 3 us | 2.55 us | channel | met |
-| supply current, tt | 8 mA | 5.32 mA at 10 uA | channel | met |
+| supply current, tt | 8 mA | 5.44 mA at 10 uA | channel | met |
 | out edges between en and the first light | 0 | 0 | channel | met |
-| threshold error after calibration, ss_cold | within 1 mV | not measured: 19 of 20 samples printed no figure, their '1' level still drifting with the loop's limit cycle; -0.35 to +3.09 mV over 20 samples in the CI run of 1a948b6 (-3.28 to +6.77 in that of ec3ad50, first cut +7.5 to +18.6); before trim -4.7 to +5.8 mV | threshold | missed |
-| input noise, 1 kHz to 200 MHz | 0.15 uA rms | 0.060 uA rms (stretch 0.08 met) | noise | met |
-| PWD added by 100 mV, 1 MHz ripple | 1 ns | 2.74 ns at ss_hot; 0.31 to 0.95 ns elsewhere | ripple | missed |
-| TIA overshoot, loop closed | 15% | 86.7% at ss_cold, 100 uA; missed at 3 of 12 points | loops | missed |
-| AGC control overshoot after +-20% steps | 20% | 404.5% at ff_cold, 100 uA; met only at ss_cold 10 uA | loops | missed |
+| threshold error after calibration, ss_cold | within 1 mV | -1.14 to +0.89 mV over 19 of 20 samples, 2 outside; one sample printed no figure, its '1' level moving 1.05 mV over its last 200 ns; before trim -9.1 to +10.1 mV | threshold | missed |
+| input noise, 1 kHz to 200 MHz | 0.15 uA rms | 0.061 uA rms (stretch 0.08 met) | noise | met |
+| PWD added by 100 mV, 1 MHz ripple | 1 ns | 0.88 ns at ss_hot; 0.31 to 0.54 ns elsewhere | ripple | met |
+| TIA overshoot, loop closed | 15% | 97.7% at ff_cold, 100 uA; missed at 3 of 12 points, all at 100 uA | loops | missed |
+| AGC control overshoot after +-20% steps | 20% | 218.5% at ff_cold, 100 uA; 0.4 to 18.0% at the other 11 points | loops | missed at ff_cold, 100 uA |
 | bias settled after the supply ramp | 0.5 us | 0.17 us | startup | met |
 | calibration FSM bench and reset test | 0 failures, 0 unknowns | 0, 0 | cal_logic (Icarus) | met |
 | FSM through the stock flow | 0 violations, slack 0 ns or more | 0, +0.13 ns | cal_flow | met |
-| threshold yield from 100 DC samples, ss_cold (model) | 98 passing | 50 passing, -1.21 to +4.11 mV | yield (model searches on the channel at DC) | missed |
-| model PWD at 10 uA less the transistors' (model) | within 0.4 ns | -2.03 and +1.00 ns at ss_hot; -0.38 to -0.06 ns at the other corners | model | missed at ss_hot |
+| threshold yield from 100 DC samples, ss_cold (model) | 98 passing | 77 passing, -1.74 to +2.21 mV over 99; one sample found no operating point | yield (model searches on the channel at DC) | missed |
+| model PWD at 10 uA less the transistors' (model) | within 0.4 ns | -0.14 to +0.02 ns | model | met |
 
-The threshold budget is split into lines, each with a bench of its own at every corner and a stretch row (budget_*):
+The threshold budget is split into lines, each with a bench of its own at every corner and a stretch row (budget_*). Their figures here are from the CI run of 9468b85, before the sampled loop, and are not yet taken from the run of 7e939f9:
 
 | line | budget | figure over the corners | bench |
 |---|---|---|---|
@@ -53,9 +57,9 @@ The threshold budget is split into lines, each with a bench of its own at every 
 | the same on a long run | 0.2 mV | -3.92 to +1.97 mV | detector |
 | caught overshoot against the flat '1' level, at the threshold | 0.05 mV | 0.62 to 4.91 mV | detector |
 
-Project rows of the same run: follower current 368 uA at ss_hot with 500 uA into pd, half swing at 0.456 of the peak current at worst, TIA headroom 13.9 mV at ss_cold and 1.57 V, search codes at least 35 from an end of their ranges, limiter gain 40.18 dB at ss_hot, limiter tails 97 mV at 1.57 V, limiter raw offset 3.0 mV rms, StrongARM offset 3.8 mV rms and decision 1.46 ns, converter offset 3.8 mV rms and skew within 0.17 ns, trim DAC DNL 0.003 LSB, Vx 0.493 to 0.511 V, and 0.02 to 0.28 mV of SA2's kick left on the AGC preamp output at the end of a strobe (row sa2_kick_residual, limit 1.25 mV). The limiter bandwidth misses on the extracted limiter and DAC, 164 MHz at ss_hot against 250. The corner crossings and what misses there are in the note "Corner crossings".
+Project rows of the clean-clone CI run of 9468b85, before the sampled loop (not yet taken from the run of 7e939f9): follower current 368 uA at ss_hot with 500 uA into pd, half swing at 0.456 of the peak current at worst, TIA headroom 13.9 mV at ss_cold and 1.57 V, search codes at least 35 from an end of their ranges, limiter gain 40.18 dB at ss_hot, limiter tails 97 mV at 1.57 V, limiter raw offset 3.0 mV rms, StrongARM offset 3.8 mV rms and decision 1.46 ns, converter offset 3.8 mV rms and skew within 0.17 ns, trim DAC DNL 0.003 LSB, Vx 0.493 to 0.511 V, and 0.02 to 0.28 mV of SA2's kick left on the AGC preamp output at the end of a strobe (row sa2_kick_residual, limit 1.25 mV). The limiter bandwidth misses on the extracted limiter and DAC, 164 MHz at ss_hot against 250. The corner crossings and what misses there are in the note "Corner crossings".
 
-The drawn blocks have their own configurations, each with one row on the block alone, and each ended in SIGNOFF PASS in the same CI run (zero DRC errors in KLayout and Magic, LVS match, row met on the extracted netlist, planted layout fault caught):
+The drawn blocks have their own configurations, each with one row on the block alone, and each ended in SIGNOFF PASS in the CI run of 9468b85 (limiter and StrongARM again in the run of 7e939f9) (zero DRC errors in KLayout and Magic, LVS match, row met on the extracted netlist, planted layout fault caught):
 
 | block | row | figure on the extracted netlist | area |
 |---|---|---|---|

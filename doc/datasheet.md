@@ -1,6 +1,6 @@
 # taurx datasheet
 
-taurx is the optical input channel of an isolated gate driver on SKY130. It takes 10 to 500 uA of peak photocurrent at 80 Mbit/s from a 2 pF photodiode whose cathode sits at vdd, and gives a CMOS data edge on `out`. A shunt-feedback TIA holds its output swing near Vsw over the whole input range with automatic gain control: a MOS device across the poly feedback resistor, driven by an active minimum detector and a slow OTA integrator. A matched dummy TIA with a MIM capacitor equal to the photodiode gives the pseudo-differential reference. A five-stage limiter with a trim DAC on its input, a differential-to-CMOS converter and two StrongARM comparators complete the channel. At every enable a calibration FSM nulls the AGC and chain offsets by two SAR searches at dark and then moves the threshold to half the regulated swing.
+taurx is the optical input channel of an isolated gate driver on SKY130. It takes 10 to 500 uA of peak photocurrent at 80 Mbit/s from a 2 pF photodiode whose cathode sits at vdd, and gives a CMOS data edge on `out`. A shunt-feedback TIA holds its output swing near Vsw over the whole input range with automatic gain control: a MOS device across the poly feedback resistor, driven by an active minimum detector and a slow OTA integrator. The integrator acts only on samples of the detector holds, taken inside a window that each decision opens while the detector is in contact with its input, and after about 1 us without a decision the loop runs free, so in the dark the gain rests at its maximum. A matched dummy TIA with a MIM capacitor equal to the photodiode gives the pseudo-differential reference. A five-stage limiter with a trim DAC on its input, a differential-to-CMOS converter and two StrongARM comparators complete the channel. At every enable a calibration FSM nulls the AGC and chain offsets by two SAR searches at dark and then moves the threshold to half the regulated swing.
 
 ```
             vdd                          trim[7:0]
@@ -50,30 +50,32 @@ The input must be dark from the rising edge of en until cal_done, because both s
 | 1 | threshold code 80 added to the chain code, cal released |
 | 1 | cal_done asserted |
 
-Each trial bit is set on a rising edge of clk, strobed in the low phase and decided at the next rising edge. While cal is high both DACs carry a half-LSB current toward the lower code, so each search ends on the code nearest its null. After release the AGC returns to maximum gain in about 0.5 us.
+Each trial bit is set on a rising edge of clk, strobed in the low phase and decided at the next rising edge. While cal is high both DACs carry a half-LSB current toward the lower code, so each search ends on the code nearest its null. After release the AGC gate falls to its dark rest, at maximum gain, within 0.07 to 0.24 us of cal_done (channel bench, CI run of 7e939f9), so the first pulse is judged from maximum gain whenever the light starts.
 
 ## Electrical characteristics
 
-All figures are from the clean-clone CI run of 9468b85 (`.ci/run`, signoff run on every configuration), except where a row names another run. Every channel-level bench simulated the limiter, trim DAC and StrongARM from their extracted layouts (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads, in ngspice. Rows marked model come from the error model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). The whole table, one column a corner, is in the characterisation table (doc/characterisation.md), generated from the run's values.
+All figures are from the clean-clone CI run of 7e939f9 (`.ci/run`, signoff run on every configuration), except where a row names another run. Every channel-level bench simulated the limiter, trim DAC and StrongARM from their extracted layouts (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads, in ngspice. Rows marked model come from the error model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). The whole table, one column a corner, is in the characterisation table (doc/characterisation.md), generated from the run's values.
 
 | parameter | condition | figure | limit | met |
 |---|---|---|---|---|
 | bit errors, PRBS-7 | 10 and 500 uA, every corner | 0 | 0 | yes |
-| pulse-width distortion | 10 uA, tt, ss_cold, ff_cold | +0.10 to +0.45 ns | within 1.5 ns | yes |
-| pulse-width distortion | 10 uA, ss_hot | -1.07 to +1.96 ns | within 1.5 ns | no |
-| pulse-width distortion | 500 uA, every corner | -0.59 to +0.75 ns | within 1.5 ns | yes |
-| AGC settled within 5% of Vsw | 500 uA | not settled in the 2.7 us record | 1 us | no |
+| pulse-width distortion | 10 uA, every corner | -0.05 to +0.14 ns | within 1.5 ns | yes |
+| pulse-width distortion | 500 uA, every corner | +0.09 to +0.60 ns | within 1.5 ns | yes |
+| bit errors, PRBS-7, from maximum gain | light 1.75 us after cal_done, 10, 50, 150 and 500 uA, every corner | 0 | 0 | yes |
+| pulse-width distortion from maximum gain | 10 uA, every corner | -0.05 to +0.14 ns | within 1.5 ns | yes |
+| pulse-width distortion from maximum gain | 500 uA, every corner | +0.09 to +0.60 ns | within 1.5 ns | yes |
+| bit errors and PWD from maximum gain | 10 uA, typical devices, 1.62 V, 125 C | 0, +0.04 to +0.19 ns | 0, within 1.5 ns | yes |
+| AGC settled within 5% of Vsw | 500 uA | not settled: the swing stands 5.0 to 14.8% above its own Vsw | 1 us | no |
 | calibration time after en | every corner | 2.55 us | 3 us | yes |
-| supply current | tt, 10 and 500 uA | 5.06 to 5.32 mA | 8 mA | yes |
-| threshold error after calibration | ss_cold, 20 samples | not measured: 19 samples printed no figure, their '1' level still drifting; -0.35 to +3.09 mV in the CI run of 1a948b6 | within 1 mV | no |
-| threshold error before trim | ss_cold, 20 samples | -4.66 to +5.78 mV | reported | |
-| threshold yield (model searches at DC) | ss_cold, 100 samples | 50 within 1 mV | 98 | no |
-| input noise, 1 kHz to 200 MHz (.noise estimate) | every corner | 0.054 to 0.060 uA rms | 0.15 (stretch 0.08) | yes |
-| PWD added by 100 mV, 1 MHz ripple | 10 uA | 0.31 to 0.95 ns, 2.74 ns at ss_hot | 1 ns | no |
-| model PWD less the transistors' | 10 uA, tt, ss_cold, ff_cold | -0.38 to -0.06 ns | within 0.4 ns | yes |
-| model PWD less the transistors' | 10 uA, ss_hot | -2.03 and +1.00 ns | within 0.4 ns | no |
-| TIA overshoot, loop closed | 10, 100, 500 uA | 0.4 to 86.7% | 15% | no |
-| AGC control overshoot | +-20% steps | 8.6 to 404.5% | 20% | no |
+| supply current | tt, 10 and 500 uA | 5.18 to 5.44 mA | 8 mA | yes |
+| threshold error after calibration | ss_cold, 20 samples | -1.14 to +0.89 mV over 19 samples, 2 outside 1 mV; one sample printed no figure, its '1' level moving 1.05 mV over its last 200 ns | within 1 mV | no |
+| threshold error before trim | ss_cold, 20 samples | -9.10 to +10.07 mV | reported | |
+| threshold yield (model searches at DC) | ss_cold, 100 samples | 77 within 1 mV; one sample found no operating point | 98 | no |
+| input noise, 1 kHz to 200 MHz (.noise estimate) | every corner | 0.055 to 0.061 uA rms | 0.15 (stretch 0.08) | yes |
+| PWD added by 100 mV, 1 MHz ripple | 10 uA | 0.31 to 0.88 ns | 1 ns | yes |
+| model PWD less the transistors' | 10 uA, every corner | -0.14 to +0.02 ns | within 0.4 ns | yes |
+| TIA overshoot, loop closed | 10, 100, 500 uA | 1.4 to 97.7% | 15% | no |
+| AGC control overshoot | +-20% steps | 0.4 to 18.0%, 218.5% at ff_cold 100 uA | 20% | no |
 | bias settled after the supply ramp | 100 ns and 100 us ramps | 0.17 us | 0.5 us | yes |
 | out edges before the first light | every corner | 0 | 0 | yes |
 
@@ -81,11 +83,11 @@ All figures are from the clean-clone CI run of 9468b85 (`.ci/run`, signoff run o
 
 ![Eye at tt, 500 uA](curves/eye_tt_ipk_500u.png) ![Eye at ss_hot, 500 uA](curves/eye_ss_hot_ipk_500u.png)
 
-ss_hot is the worst corner for PWD at 10 uA. The '1' levels there spread with the AGC gate's limit cycle.
+ss_hot is the worst corner for PWD at 500 uA.
 
 ![AGC acquisition of the first 500 uA pulse at tt](curves/agc_tt_ipk_500u.png)
 
-The first 500 uA pulse drives the TIA about 0.5 V deep at maximum gain, and the gate rises for about 0.3 us before the swing comes back near Vsw.
+The first 500 uA pulse drives tia_out - dum_out 0.54 V deep at maximum gain at tt. The gate is within 20 mV of its final value 0.56 us after the first light at tt, and 0.32 to 0.76 us over the corners (channel bench, CI run of 7e939f9).
 
 ![Input noise density at tt](curves/noise_tt.png)
 
@@ -124,13 +126,15 @@ The error model (taurx/model.py) gives the pulse-width distortion at 10 uA from 
 
 Every unmet row is listed with its figure and reason in signoff/pending, and the reasons and attempts are in the design notes. In short:
 
-- The AGC loop limit-cycles, which sets the misses of PWD at 10 uA and ripple at ss_hot, AGC settling, both stability rows, and model agreement at ss_hot.
-- The calibrated threshold stands +0.9 mV above the midpoint on average at ss_cold, mostly the regulated swing above Vsw after the AGC search, so both the 20-sample row and the 100-sample yield miss.
+- The regulated swing at 500 uA stands 5.0 to 14.8% above its own Vsw, so the AGC never counts as settled within 5%.
+- The AGC loop still cycles at ff_cold and 100 uA (AGC control overshoot 218.5%), and the TIA's undershoot on the first 100 uA pulses from maximum gain misses the TIA stability row at tt, ss_cold and ff_cold.
+- The calibrated threshold misses 1 mV on 2 of the 20 samples at ss_cold, and the 100-sample DC yield is 77 against 98, its mean +0.49 mV mostly the regulated swing above Vsw after the AGC search.
+- The acquire rows were not run at the other crossings of supply and temperature.
 - The limiter bandwidth on the extracted netlist is 164 MHz at ss_hot against 250.
 
 Not run or not built:
 
 - The model has no noise term, and the yield's searches no decision noise.
-- PWD against peak current from 10 to 500 uA was not drawn. The model bench fits the TIA at 10 uA only, and the channel runs at 10 and 500 uA alone.
+- PWD against peak current from 10 to 500 uA was not drawn. The model bench fits the TIA at 10 uA only; the channel runs at 10 and 500 uA, and the acquire bench at 10, 50, 150 and 500 uA.
 - The trim DAC over every code with mismatch and the AGC over the whole input range have no model record.
 - The photodiode leakage-sink loop and the missing-pulse flag are later work.

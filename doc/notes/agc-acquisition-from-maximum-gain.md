@@ -44,7 +44,25 @@ Each was run with a copy of the acquire bench that starts from the dark operatin
 | 7 | 1 pF on each sample node | the samples had been held by the preamp's gates alone and wandered by tens of mV within 100 ns (the replica's sample 156 mV off on the detector bench at tt); now steady |
 
 ## Figures
-RESULTS
+From the clean-clone CI run of 7e939f9 (schematic, limiter, trim DAC and StrongARM extracted), the tree of 3d712f7 with the pending list changed:
+
+| bench | figure |
+|---|---|
+| acquire, 10 to 500 uA from maximum gain, four corners | 0 errors at every point; PWD -0.05 to +0.14 ns at 10 uA, +0.07 to +0.49 ns at 50 and 150 uA, +0.09 to +0.60 ns at 500 uA |
+| acquire, tt devices at 1.62 V and 125 C, 10 uA | 0 errors, PWD +0.04 to +0.19 ns |
+| channel, light 0.45 us after cal_done | 0 errors; PWD -0.05 to +0.14 ns at 10 uA and +0.09 to +0.60 ns at 500 uA; the gate at its dark rest (0.55 to 0.63 V) within 0.07 to 0.24 us of cal_done, and within 20 mV of its end 0.32 to 0.76 us after the first 500 uA light |
+| channel, regulated swing at 500 uA against its own Vsw | 5.0 to 14.8% above, so agc_settle still misses |
+| ripple | 0.31 to 0.88 ns added, met at every corner (2.74 ns at ss_hot in the CI run of 9468b85) |
+| model | PWD error -0.14 to +0.02 ns over the corners, met (-2.03 ns at ss_hot before) |
+| loops | AGC control overshoot 0.4 to 18.0% at 11 of 12 points, 218.5% at ff_cold and 100 uA, where the gate still alternates between 1.113 and 1.162 V in successive 200 ns averages; TIA overshoot 97.7, 77.6 and 31.4% at 100 uA at ff_cold, tt and ss_cold |
+| threshold, 20 samples at ss_cold | -1.14 to +0.89 mV over 19, 2 outside 1 mV; one sample's '1' level moved 1.05 mV over its last 200 ns |
+| yield, 100 samples at ss_cold | 77 within 1 mV, mean +0.49 mV, sigma 0.66 mV; one sample found no operating point |
+
 
 ## What is left
-LEFT
+- At ff_cold and 100 uA the loop still cycles with a period near 400 ns (agc_stability). Its cause was not looked into: no run with the loop nets saved was made there.
+- The swing at 500 uA stands 5 to 15% above its own Vsw, because the sampled true detector still reads the '1' level differently from the replica on pulses (stretch rows budget_detector_*).
+- The TIA's undershoot on the first 100 uA pulses from maximum gain misses tia_stability at three corners.
+- The acquire rows were not run at the other crossings of 1.62 and 1.98 V and of -40 and 125 C (make crossings): a run was started on 3d712f7 and stopped before any point had finished, to leave the cores to CI. They stay listed in signoff/pending.
+- The AGC has no drawn layout; like the TIA and the bias, it is simulated from its schematic.
+

@@ -28,3 +28,6 @@ Loops bench, schematic with the drawn core extracted. The rerun of the first cut
 The loop needs a gain that does not change thirtyfold with the light level, or an integrator whose small-signal gain is low and whose large-signal path only acts on the side that the detector reads at once (a swing too small). The detector must also stop catching the TIA's overshoot (the note "TIA overshoot at 10 uA, ss_hot and ss_cold" and the stretch row budget_overshoot_gap).
 
 In the clean-clone CI run of 1a948b6, with the 20 kOhm second stage and the low-threshold detector sinks but the first-cut integrator, agc_stability misses at 10 of 12 points (worst 3309% at ff_cold and 100 uA) and tia_stability at 4 (worst 91.4% at ss_cold and 100 uA). Those changes made the 100 uA points worse; they were kept for the threshold row.
+
+## Fixed
+The cycle is gone with the sampled loop of the note "AGC acquisition from maximum gain": the loop only acts on a hold that is in contact with its input inside a window that the decision opens, and both holds release at a constant 4 V/us. The figures are in that note.
