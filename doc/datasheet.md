@@ -54,7 +54,7 @@ Each trial bit is set on a rising edge of clk, strobed in the low phase and deci
 
 ## Electrical characteristics
 
-All figures are from the clean-clone CI run of 7e939f9 (`.ci/run`, signoff run on every configuration), except where a row names another run. Every channel-level bench simulated the limiter, trim DAC and StrongARM from their extracted layouts (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads, in ngspice. Rows marked model come from the error model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). The whole table, one column a corner, is in the characterisation table (doc/characterisation.md), generated from the values of the CI run of 9468b85, before the sampled loop; it is not yet generated from the run of 7e939f9. The threshold bench's 20 samples, the ripple row and the drawn-core rows give figures of the run of 7e939f9, and the calibration logic's figures are from the run of 9468b85.
+All figures are from the clean-clone CI run of 7e939f9 (`.ci/run`, signoff run on every configuration), except where a row names another run. Every channel-level bench simulated the limiter, trim DAC and StrongARM from their extracted layouts (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads, in ngspice. Rows marked model come from the error model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). The whole table, one column a corner, is in the characterisation table (doc/characterisation.md), generated from the values of the CI run of 9468b85, before the sampled loop; it is not yet generated from the run of 7e939f9. The calibration logic's and the drawn core's figures below are from the run of 9468b85 as well.
 
 | parameter | condition | figure | limit | met |
 |---|---|---|---|---|
