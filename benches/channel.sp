@@ -1,4 +1,4 @@
-taurx channel: PRBS-7 after power-up calibration
+taurx channel: PRBS-7 after power-up calibration, from maximum gain after a dark spell
 
 * SUPPLIES
 * The photodiode and the bench drivers have supplies of their own so vdd carries the channel alone.
@@ -6,7 +6,10 @@ vdd vdd 0 pwl(0 0 100n {vdd})
 vdd_pd vdd_pd 0 pwl(0 0 100n {vdd})
 vdd_bench vdd_bench 0 pwl(0 0 100n {vdd})
 
-.include benches/light_prbs7.inc
+* LIGHT
+* cal_done rises 2.55 us after en, and the light starts 1.75 us later, once the gain is back at
+* its maximum after the release of cal. The figures count one pattern from 1 us after the first light.
+.include benches/light_prbs7_dark_spell.inc
 .include benches/photodiode.inc
 .param enable_at = 200n
 .include benches/rig.inc
@@ -17,7 +20,7 @@ vdd_bench vdd_bench 0 pwl(0 0 100n {vdd})
 * edge at the ss corners. KLU and a 0.5 ns step limit take about 60% off the run, with pulse widths
 * within 0.03 ns of the 0.1 ns default solver run (note "CPU time of the benches").
 .option method=gear klu
-.tran 0.1n 5.9u 0 0.5n
+.tran 0.1n 7.15u 0 0.5n
 
 .control
 run

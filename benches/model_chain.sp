@@ -51,7 +51,14 @@ cout out_buf 0 50f
 
 .control
 * FLIP LEVEL
-dc vlevel 0 $&swing 0.5m
+* Every point of the sweep goes through gmin stepping at ss_cold and ff_cold, so a 5 mV sweep first
+* finds the flip's bracket, and the 0.5 mV sweep then runs across that bracket alone, on the grid of
+* one 0.5 mV sweep from 0.
+dc vlevel 0 $&swing 5m
+meas dc coarse when v(out)=$&vhalf rise=1
+let vlow = 5m * floor(coarse / 5m)
+let vhigh = vlow + 5m
+dc vlevel $&vlow $&vhigh 0.5m
 meas dc flip when v(out)=$&vhalf rise=1
 let flip_mv = 1e3 * flip
 echo "flip_mv = $&flip_mv"

@@ -30,14 +30,24 @@ let swing_loop = v(xdut.dum_out) - v(xdut.tia_out)
 echo "settled at 10 uA: vg $&gate, swing $&swing_loop"
 
 * swing against light at that gate
-* Every point of this sweep solves the whole channel again, with gmin stepping at the ss corners,
-* so the sweep takes 0.5 uA steps and the half-swing point is interpolated between them.
+* Every point of this sweep solves the whole channel again, with gmin stepping at the ss corners and
+* a transient operating point at ff_cold, so a 2.5 uA sweep first gives the peak swing and the
+* bracket of the half-swing point, and a 0.5 uA sweep across that bracket alone then gives the point,
+* interpolated on the grid of one 0.5 uA sweep from 0 to 10 uA.
 alter vgate dc = gate
-dc isweep 0 10u 0.5u
-let swing = v(out_s)[0] - v(out_s)
+dc isweep 0 10u 2.5u
+let out_dark = v(out_s)[0]
+set out_dark = "$&out_dark"
+let swing = out_dark - v(out_s)
 let swing_peak = swing[length(swing) - 1]
 let swing_half = swing_peak / 2
-meas dc current_half when swing=swing_half
+set swing_half = "$&swing_half"
+meas dc current_coarse when swing=swing_half
+let ilow = 2.5u * floor(current_coarse / 2.5u)
+let ihigh = ilow + 2.5u
+dc isweep $&ilow $&ihigh 0.5u
+let swing = $out_dark - v(out_s)
+meas dc current_half when swing=$swing_half
 let share = current_half / 10u
 echo "half_share = $&share"
 
