@@ -75,13 +75,15 @@ save v(out_p) v(out_n) v(vdd) v(xdac.vcas) v(xdac.cp) v(xdac.cn) v(inj_p) v(xlim
 
 * INPUT OFFSET
 * Every point of the sweep goes through gmin stepping at ss_cold, so a 2.5 mV sweep over the 25 mV
-* range first finds the null's bracket, and the 0.25 mV sweep then runs across that bracket alone, on
-* the grid of one 0.25 mV sweep over the whole range.
+* range first finds the null's bracket, and a 0.25 mV sweep then runs across that bracket and 1 mV
+* either side of it, on the grid of one 0.25 mV sweep over the whole range. The margin keeps the null
+* out of the fine sweep's first interval: with the null there, measure found no crossing (a sample at
+* ss_cold).
 dc Vdm -25m 25m 2.5m
 let vout = v(out_p) - v(out_n)
 meas dc vcoarse when vout=0
-let vlow = 2.5m * floor(vcoarse / 2.5m)
-let vhigh = vlow + 2.5m
+let vlow = 2.5m * floor(vcoarse / 2.5m) - 1m
+let vhigh = vlow + 4.5m
 dc Vdm $&vlow $&vhigh 0.25m
 let vout = v(out_p) - v(out_n)
 meas dc vnull when vout=0

@@ -52,12 +52,13 @@ cout out_buf 0 50f
 .control
 * FLIP LEVEL
 * Every point of the sweep goes through gmin stepping at ss_cold and ff_cold, so a 5 mV sweep first
-* finds the flip's bracket, and the 0.5 mV sweep then runs across that bracket alone, on the grid of
-* one 0.5 mV sweep from 0.
+* finds the flip's bracket, and a 0.5 mV sweep then runs across that bracket and 1 mV either side of
+* it, on the grid of one 0.5 mV sweep from 0. The margin keeps the flip out of the fine sweep's first
+* interval, where measure found no crossing in the limiter bench.
 dc vlevel 0 $&swing 5m
 meas dc coarse when v(out)=$&vhalf rise=1
-let vlow = 5m * floor(coarse / 5m)
-let vhigh = vlow + 5m
+let vlow = 5m * floor(coarse / 5m) - 1m
+let vhigh = vlow + 7m
 dc vlevel $&vlow $&vhigh 0.5m
 meas dc flip when v(out)=$&vhalf rise=1
 let flip_mv = 1e3 * flip

@@ -32,8 +32,9 @@ echo "settled at 10 uA: vg $&gate, swing $&swing_loop"
 * swing against light at that gate
 * Every point of this sweep solves the whole channel again, with gmin stepping at the ss corners and
 * a transient operating point at ff_cold, so a 2.5 uA sweep first gives the peak swing and the
-* bracket of the half-swing point, and a 0.5 uA sweep across that bracket alone then gives the point,
-* interpolated on the grid of one 0.5 uA sweep from 0 to 10 uA.
+* bracket of the half-swing point, and a 0.5 uA sweep across that bracket and 1 uA either side of it
+* then gives the point, interpolated on the grid of one 0.5 uA sweep from 0 to 10 uA. The margin keeps
+* the point out of the fine sweep's first interval, where measure found no crossing in the limiter bench.
 alter vgate dc = gate
 dc isweep 0 10u 2.5u
 let out_dark = v(out_s)[0]
@@ -43,8 +44,8 @@ let swing_peak = swing[length(swing) - 1]
 let swing_half = swing_peak / 2
 set swing_half = "$&swing_half"
 meas dc current_coarse when swing=swing_half
-let ilow = 2.5u * floor(current_coarse / 2.5u)
-let ihigh = ilow + 2.5u
+let ilow = 2.5u * floor(current_coarse / 2.5u) - 1u
+let ihigh = ilow + 4.5u
 dc isweep $&ilow $&ihigh 0.5u
 let swing = $out_dark - v(out_s)
 meas dc current_half when swing=$swing_half

@@ -135,6 +135,6 @@ Every unmet row is listed with its figure and reason in signoff/pending, and the
 Not run or not built:
 
 - The model has no noise term, and the yield's searches no decision noise.
-- PWD against peak current from 10 to 500 uA was not drawn. The model bench fits the TIA at 10 uA only; the channel runs at 10 and 500 uA, and the acquire bench at 10, 50, 150 and 500 uA.
+- PWD against peak current from 10 to 500 uA was not drawn. The model bench fits the TIA at 10 uA only; the channel runs at 10 and 500 uA, and the acquire bench at 50 and 150 uA.
 - The trim DAC over every code with mismatch and the AGC over the whole input range have no model record.
 - The photodiode leakage-sink loop and the missing-pulse flag are later work.

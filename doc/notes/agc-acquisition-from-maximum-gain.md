@@ -59,6 +59,9 @@ From the clean-clone CI run of 7e939f9 (schematic, limiter, trim DAC and StrongA
 | yield, 100 samples at ss_cold | 77 within 1 mV, mean +0.49 mV, sigma 0.66 mV; one sample found no operating point |
 
 
+## The benches now
+At 10 and 500 uA the acquire bench and the channel bench gave the same figures at all four corners in that run, because the gate rests at maximum gain before the channel's light 0.45 us after cal_done. To save CI time the channel bench now starts the light 1.75 us after cal_done (benches/channel.sp, the acquire bench's deck), so the rows function, pwd_10u, pwd_500u and agc_settle are judged from maximum gain, and the acquire bench runs the same deck at 50 and 150 uA and at the hot, low-supply point only; benches/acquire.sp is gone.
+
 ## What is left
 - At ff_cold and 100 uA the loop still cycles with a period near 400 ns (agc_stability). Its cause was not looked into: no run with the loop nets saved was made there.
 - The swing at 500 uA stands 5 to 15% above its own Vsw, because the sampled true detector still reads the '1' level differently from the replica on pulses (stretch rows budget_detector_*).

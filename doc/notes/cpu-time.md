@@ -77,3 +77,17 @@ The taurx rows took 44.2 minutes from the first run folder to the last, and the 
 ## The CI of 9468b85
 
 The clean-clone `.ci/run` of 9468b85, which adds the sa2_kick bench to the run of 624ec32 and changes no other deck or circuit, took 3907 s of wall time (exit 0, SIGNOFF OPEN for taurx, PASS for the three drawn blocks), over the 60-minute limit. Every figure that both runs print came out the same, but the run folders, read in the same way as above, took 437.8 minutes in all against 326.0: the model bench 74.5 against 55.1, the threshold bench 69.6 against 55.6, the channel 47.4 against 35.8, and each bench 14 to 59% longer. The sa2_kick bench accounts for 12.0 of the difference. No other job of ours ran on the machine during that run; the cause of the rest was not found, and the same tree was not run twice to separate the machine from the tree.
+
+## The CI of 7e939f9 and the cuts after it
+
+The clean-clone `.ci/run` of 7e939f9, which adds the sampled AGC loop and the acquire bench, was still running after 110 minutes; the CI of its successor e814762 (documents only) did not finish within the 7200 s that CI allows. Read from the run folders of 7e939f9 as above, the taurx rows took 834 minutes of run time against 437.8 for 9468b85: acquire 181.2 (17 runs), threshold 117.4, yield 103.1, model 89.0, channel 85.4, limiter 56.8, ripple 54.5, loops 52.5, tia_dc 30.1 (its ff_cold run had not ended after 26 minutes), sa2_kick 19.5, and 13 or less for each of the rest. A channel run took 9.1 to 12.2 minutes against 5.1 at most in the run of 624ec32, and the limiter bench, which did not change, 1.47 times as long, so the machine was slower in that run as well.
+
+Cuts made after it, each timed on this machine with one ngspice run on one thread (ngspice's start-up file of signoff, OMP_NUM_THREADS=1) on copies of that run's decks, with the figures compared:
+
+| cut | before | after | figures |
+|---|---|---|---|
+| The channel bench starts the light 1.75 us after cal_done, as the acquire bench did, and the acquire bench runs the same deck at 50 and 150 uA and at the hot, low-supply point only. At 10 and 500 uA the two benches had given the same figures at all four corners, because the gate rests at maximum gain 0.07 to 0.24 us after cal_done, before the channel's light at 0.45 us. | 25 whole-channel runs | 17, each 1.25 us longer in the dark | not rerun yet |
+| The limiter offset sweep runs at 2.5 mV over the 25 mV range, then at 0.25 mV across the bracket of the null alone; every point goes through gmin stepping at ss_cold | 97 s, sample 3 at ss_cold | 17 s | offset 0.146635 mV, tail margin 181.254 mV, gain 55.151 dB and 214.664 MHz, the same to the printed digit |
+| The model's flip level: a 5 mV sweep, then 0.5 mV across the bracket | 554 s for the sweep at ff_cold | 82 s | flip 37.25 mV, the same |
+| The model's chain pattern at a 50 ps step limit in place of 10 ps | 429 s at tt | 111 s | every output edge 6.4 to 6.5 ps later, so widths and skew move by 0.1 ps or less |
+| The TIA's half-swing point: a 2.5 uA sweep, then 0.5 uA across the bracket; at ff_cold every point needs a transient operating point | 21 points | 11 points, 573 s for the whole run at ff_cold | 0.478928 against 0.478927 at tt; 0.486985 at ff_cold, where the run of 7e939f9 had not ended |
