@@ -24,7 +24,7 @@ limiter, trim DAC and StrongARM taken from their extracted layouts where the sta
      - blocks agc_settle
      - Detector with fast release while the preamp error is outside a window, clamped gate
        travel, settling judged against the sample's own Vsw
-     - channel at 500u, every corner (agc_settle_us); loops (agc_overshoot_pct); acquire from maximum gain at 10 to 500 uA. Open: the sampled loop does not wind up and the gate is within 20 mV of its end 0.32 to 0.76 us after the first light, but the swing stands 5.0 to 14.8% above its own Vsw, so agc_settle misses at every corner (CI run of 7e939f9). A dark clamp holds the gate one Vgs above ground
+     - channel at 500u, every corner (agc_settle_us); loops (agc_overshoot_pct); channel from maximum gain at 10 and 500 uA, acquire at 50 and 150 uA. Open: the sampled loop does not wind up and the gate is within 20 mV of its end 0.32 to 0.76 us after the first light, but the swing stands 5.1 to 14.7% above its own Vsw, so agc_settle misses at every corner (CI run of 1636df5). A dark clamp holds the gate one Vgs above ground
    * - R2
      - TIA pair and detector offsets put the threshold beside the real midpoint by about
        1.5 mV rms, hidden by a threshold error taken against the dummy
@@ -250,7 +250,7 @@ agc-loop only (note "Windowed AGC loop, first cut").
      - loops, channel and acquire benches, the loop model (taurx/agc_model.py and its tests).
        The channel has a sampled loop instead: holds read only inside the window while the true
        detector is in contact, constant release, an integrator of about 1.2e8 /s per volt that
-       runs only while sampling. Open: the loop still cycles at ff_cold and 100 uA (agc_stability 218.5%); 0.4 to 18.0% at the other 11 points (loops, CI run of 7e939f9)
+       runs only while sampling. Open: the loop still cycles at ff_cold and 100 uA (agc_stability 218.5%); 0.4 to 18.0% at the other 11 points (loops, CI run of 1636df5)
    * - D1
      - A minimum detector reset at a '1' does not see a gain cut inside a long run, so the gate
        runs far past its point and the next pulses are lost
@@ -258,8 +258,8 @@ agc-loop only (note "Windowed AGC loop, first cut").
      - The holds release at a constant 4 V/us, 12 uA more while the preamp reads a large error,
        and a sample ends when the true detector leaves contact, before the trailing edge
      - the channel and acquire benches print lost_ones, the loop model prints lost_pulses. No
-       pulse lost at 10, 50, 150 and 500 uA from maximum gain at the four corners (acquire, CI
-       run of 7e939f9); the missing-pulse output is not built
+       pulse lost at 10, 50, 150 and 500 uA from maximum gain at the four corners (channel and
+       acquire, CI run of 1636df5); the missing-pulse output is not built
    * - D2
      - A slew limited for stale readings settles in 1.0 to 2.4 us, and the gate travel at
        ss_cold was about 0.94 V with a dead band between the two AGC devices
@@ -268,7 +268,7 @@ agc-loop only (note "Windowed AGC loop, first cut").
        gate overlapping its onset and a dark clamp (branch agc-tia)
      - tia_dc prints S and the travel (rows gain_law_ratio and gate_travel on the branch).
        Open: the dark clamp is in the channel, and the gate moves from its dark rest at 0.55 to
-       0.63 V to 1.26 to 1.41 V at 500 uA over the corners (channel, CI run of 7e939f9); the
+       0.63 V to 1.26 to 1.41 V at 500 uA over the corners (channel, CI run of 1636df5); the
        gain-law changes are on the branch only
    * - D3
      - SA2 reading the integrator's output would see every earlier trial and move 0.2 times
@@ -298,4 +298,5 @@ agc-loop only (note "Windowed AGC loop, first cut").
        500 uA
      - blocks function, PWD
      - Sampled loop (D0, D1); shunt drive from dum_out
-     - acquire rows: met at four corners; crossings not run
+     - channel and acquire rows from maximum gain: met at four corners (CI run of 1636df5);
+       crossings not run

@@ -7,10 +7,8 @@ import numpy as np
 from taurx.measure import (BIT, MeasureError, bit_errors, crossings, edges_between, latency, lost_pulses, post,
                            pulses, width_distortion)
 
-LIGHT_START = 3.2e-6          # channel bench
 COUNT_AFTER = 1e-6            # first light to the counted pattern
 PATTERN = 127 * BIT
-WINDOW = (LIGHT_START + COUNT_AFTER, LIGHT_START + COUNT_AFTER + PATTERN)
 
 COLUMNS = ["time", "v(out)", "v(en)", "v(cal_done)", "cal", "tia", "dum", "agc_gate", "vsw_drop", "light", "idd"]
 
@@ -38,7 +36,7 @@ def settle_time(light_pulses, depth, target, tolerance=0.05):
     return light_pulses[outside[-1]].end - light_pulses[0].start
 
 
-def own_vsw(time, cal, drop, window=WINDOW):
+def own_vsw(time, cal, drop, window):
     """Step of the drop across the Vsw resistors between the end of calibration and the counted window."""
     rises, falls = crossings(time, cal, 0.5, +1), crossings(time, cal, 0.5, -1)
     if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0] - 0.2e-6:

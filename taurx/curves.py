@@ -16,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import matplotlib.ticker as ticker  # noqa: E402
 
-from taurx.channel import COLUMNS, LIGHT_START, WINDOW
+from taurx.channel import COLUMNS, COUNT_AFTER, PATTERN
 from taurx.measure import BIT, MeasureError, crossings, read_wrdata  # noqa: E402
 
 SIZE = (6.0, 4.0)                  # inches at DPI, 600 by 400 px
@@ -68,20 +68,23 @@ def finish(figure, title, source, output):
 # CHANNEL RECORD
 
 def channel_record(path):
+    """The record's columns, its peak light, its first light and the pattern that the channel bench counts."""
     try:
         columns = read_wrdata(path, COLUMNS)
     except MeasureError as error:
         raise CurveError(str(error)) from None
-    if columns["time"][-1] < WINDOW[1]:
-        raise CurveError(f"{path}: the record ends at {columns['time'][-1]:.4g} s, before the counted pattern does")
     peak = np.max(columns["light"])
     if not peak > 0:
         raise CurveError(f"{path}: no light in the record")
-    return columns, peak
+    light_start = columns["time"][np.argmax(columns["light"] > peak / 2)]
+    window = (light_start + COUNT_AFTER, light_start + COUNT_AFTER + PATTERN)
+    if columns["time"][-1] < window[1]:
+        raise CurveError(f"{path}: the record ends at {columns['time'][-1]:.4g} s, before the counted pattern does")
+    return columns, peak, light_start, window
 
 
 def eye(record, output):
-    columns, peak = channel_record(record)
+    columns, peak, _, window = channel_record(record)
     time = columns["time"]
     difference = (columns["tia"] - columns["dum"]) * 1e3
     corner, folder = run_label(record)
@@ -89,15 +92,15 @@ def eye(record, output):
 
     # Traces of two bits, one bit apart, placed so that the crossings fall at half a bit and one and a
     # half bits. The phase is the circular mean of the crossings through the middle of the swing.
-    counted = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    counted = (time >= window[0]) & (time <= window[1])
     middle = (np.percentile(difference[counted], 2) + np.percentile(difference[counted], 98)) / 2
     edges = np.concatenate([crossings(time[counted], difference[counted], middle, direction) for direction in (1, -1)])
     if len(edges) < 8:
         raise CurveError(f"{record}: {len(edges)} crossings of {middle:.3g} mV in the counted pattern")
-    angle = np.angle(np.mean(np.exp(2j * np.pi * (edges - WINDOW[0]) / BIT)))
-    start = WINDOW[0] + (angle / (2 * np.pi) % 1) * BIT + BIT / 2
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (edges - window[0]) / BIT)))
+    start = window[0] + (angle / (2 * np.pi) % 1) * BIT + BIT / 2
     traces = 0
-    while start + 2 * BIT <= WINDOW[1]:
+    while start + 2 * BIT <= window[1]:
         inside = (time >= start) & (time <= start + 2 * BIT)
         if np.count_nonzero(inside) < 4:
             raise CurveError(f"{record}: fewer than 4 samples in the two bits from {start:.5g} s")
@@ -110,12 +113,13 @@ def eye(record, output):
     axes.set_ylabel("tia_out less dum_out (mV)")
     axes.grid(alpha=0.3)
     finish(figure, f"Eye at the TIA outputs, {peak * 1e6:.0f} uA peak light, corner {corner}",
-           f"{folder}, {traces} traces of PRBS-7 from {WINDOW[0] * 1e6:.1f} us", output)
+           f"{folder}, {traces} traces of PRBS-7 from {window[0] * 1e6:.1f} us", output)
 
 
-def agc(record, output, start=3.1e-6, stop=4.2e-6):
-    columns, peak = channel_record(record)
+def agc(record, output, before=0.1e-6, after=1.0e-6):
+    columns, peak, light_start, _ = channel_record(record)
     time = columns["time"]
+    start, stop = light_start - before, light_start + after
     shown = (time >= start) & (time <= stop)
     if time[0] > start or np.count_nonzero(shown) < 10:
         raise CurveError(f"{record}: the record does not cover {start:.3g} to {stop:.3g} s")
@@ -128,10 +132,10 @@ def agc(record, output, start=3.1e-6, stop=4.2e-6):
     axes[1].set_ylabel("tia_out less dum_out (mV)")
     axes[1].set_xlabel("time (us)")
     for each in axes:
-        each.axvline(LIGHT_START * 1e6, color="gray", linestyle=":", linewidth=0.8)
+        each.axvline(light_start * 1e6, color="gray", linestyle=":", linewidth=0.8)
         each.grid(alpha=0.3)
     finish(figure, f"AGC acquisition at {peak * 1e6:.0f} uA peak light, corner {corner}",
-           f"{folder}, light from {LIGHT_START * 1e6:.1f} us", output)
+           f"{folder}, light from {light_start * 1e6:.2f} us", output)
 
 
 # NOISE

@@ -19,18 +19,16 @@ The circuits are hand-written SPICE on the kit's 1.8 V devices, res_high_po and 
 
 ## Results
 
-All figures below are from the clean-clone CI run of commit 7e939f9 on this machine (8 cores), read from its run folders while it was still running after 105 minutes, except where a row names another run. That run cannot end in SIGNOFF OPEN: it still listed the ripple row, which it met, and it did not list agc_stability, which misses at ff_cold and 100 uA; signoff/pending has both corrected since, and CI has not been run on the corrected list. Everything is schematic simulation in ngspice, with the limiter, trim DAC and StrongARM taken from their extracted layouts (Magic, capacitance only), except the rows marked model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). Each CI run writes its own table to build/signoff/taurx/spec/table.md, and what is open is listed with its figure in signoff/pending. The datasheet (doc/datasheet.md) gives the channel's use, its characteristics and curves from the same run.
+All figures below are from the clean-clone CI run of commit 1636df5 on this machine (8 cores, `.ci/run` with an empty HOME, SIGNOFF OPEN for taurx), except where a row names another run. Everything is schematic simulation in ngspice, with the limiter, trim DAC and StrongARM taken from their extracted layouts (Magic, capacitance only), except the rows marked model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). Each CI run writes its own table to build/signoff/taurx/spec/table.md, and what is open is listed with its figure in signoff/pending. The datasheet (doc/datasheet.md) gives the channel's use, its characteristics and curves from the same run.
 
 | row | limit | figure, worst over the corners | bench | status |
 |---|---|---|---|---|
-| PRBS-7 bit errors at 10 and 500 uA, after calibration | 0 | 0 at every corner | channel | met |
-| pulse-width distortion at 10 uA | within 1.5 ns | -0.05 to +0.14 ns | channel | met |
-| pulse-width distortion at 500 uA | within 1.5 ns | +0.09 to +0.60 ns | channel | met |
-| PRBS-7 bit errors from maximum gain, light 1.75 us after cal_done, 10, 50, 150 and 500 uA | 0 | 0 at every corner and level | acquire | met |
-| pulse-width distortion at 10 uA from maximum gain | within 1.5 ns | -0.05 to +0.14 ns | acquire | met |
-| pulse-width distortion at 500 uA from maximum gain | within 1.5 ns | +0.09 to +0.60 ns | acquire | met |
-| the same at 10 uA, typical devices at 1.62 V and 125 C | 0 errors, within 1.5 ns | 0 errors, +0.04 to +0.19 ns | acquire | met |
-| AGC settled within 5% of its own Vsw | 1 us | not settled: at 500 uA the swing stands 5.0 to 14.8% above its own Vsw (14.8% at ss_hot) | channel | missed |
+| PRBS-7 bit errors at 10 and 500 uA, one pattern counted from 1 us after the first light, light 1.75 us after cal_done (from maximum gain) | 0 | 0 at every corner | channel | met |
+| pulse-width distortion at 10 uA, counted and started as above | within 1.5 ns | -0.05 to +0.14 ns | channel | met |
+| pulse-width distortion at 500 uA, counted and started as above | within 1.5 ns | +0.09 to +0.60 ns | channel | met |
+| PRBS-7 bit errors at 50 and 150 uA, counted and started as above | 0 | 0 at every corner | acquire | met |
+| the same at 10 uA with typical devices at 1.62 V and 125 C | 0 errors, within 1.5 ns | 0 errors, +0.04 to +0.19 ns | acquire | met |
+| AGC settled within 5% of its own Vsw | 1 us | not settled: at 500 uA the swing stands 5.1 to 14.7% above its own Vsw (14.7% at ss_hot) | channel | missed |
 | calibration time after en | 3 us | 2.55 us | channel | met |
 | supply current, tt | 8 mA | 5.44 mA at 10 uA | channel | met |
 | out edges between en and the first light | 0 | 0 | channel | met |
@@ -43,23 +41,23 @@ All figures below are from the clean-clone CI run of commit 7e939f9 on this mach
 | calibration FSM bench and reset test | 0 failures, 0 unknowns | 0, 0 | cal_logic (Icarus) | met |
 | FSM through the stock flow | 0 violations, slack 0 ns or more | 0, +0.13 ns | cal_flow | met |
 | threshold yield from 100 DC samples, ss_cold (model) | 98 passing | 77 passing, -1.74 to +2.21 mV over 99; one sample found no operating point | yield (model searches on the channel at DC) | missed |
-| model PWD at 10 uA less the transistors' (model) | within 0.4 ns | -0.14 to +0.02 ns | model | met |
+| model PWD at 10 uA less the transistors' (model) | within 0.4 ns | -0.15 to +0.03 ns | model | met |
 
-The threshold budget is split into lines, each with a bench of its own at every corner and a stretch row (budget_*). Their figures here are from the CI run of 9468b85, before the sampled loop, and are not yet taken from the run of 7e939f9:
+The threshold budget is split into lines, each with a bench of its own at every corner and a stretch row (budget_*), with figures from the same run:
 
 | line | budget | figure over the corners | bench |
 |---|---|---|---|
-| 2 k LSB against Vsw, less one | 0.25% | -0.14 to +0.12% | swing_ratio |
-| regulated swing less Vsw after the AGC search, DC | 0.3 mV | 0.36 to 1.68 mV | swing_ratio |
-| AGC trim step at a carry less one LSB | 0.5 LSB | -0.24 to +0.67 LSB, -0.89 to +1.41 over 20 samples at ss_cold | agc_trim |
-| true detector against the replica on single '1's | 0.2 mV | -21.3 to +20.2 mV | detector |
-| the same on 50 ns pulses | 0.2 mV | -1.96 to +13.2 mV | detector |
-| the same on a long run | 0.2 mV | -3.92 to +1.97 mV | detector |
-| caught overshoot against the flat '1' level, at the threshold | 0.05 mV | 0.62 to 4.91 mV | detector |
+| 2 k LSB against Vsw, less one | 0.25% | -0.13 to +0.16% | swing_ratio |
+| regulated swing less Vsw after the AGC search, DC | 0.3 mV | 0.28 to 1.85 mV | swing_ratio |
+| AGC trim step at a carry less one LSB | 0.5 LSB | -0.23 to +0.67 LSB, -0.70 to +1.73 over 20 samples at ss_cold | agc_trim |
+| true detector against the replica on single '1's | 0.2 mV | +4.16 to +10.69 mV | detector |
+| the same on 50 ns pulses | 0.2 mV | +3.11 to +9.66 mV | detector |
+| the same on a long run | 0.2 mV | -0.48 to -0.002 mV | detector |
+| caught overshoot against the flat '1' level, at the threshold | 0.05 mV | 0.59 to 4.32 mV | detector |
 
-Project rows of the clean-clone CI run of 9468b85, before the sampled loop (not yet taken from the run of 7e939f9): follower current 368 uA at ss_hot with 500 uA into pd, half swing at 0.456 of the peak current at worst, TIA headroom 13.9 mV at ss_cold and 1.57 V, search codes at least 35 from an end of their ranges, limiter gain 40.18 dB at ss_hot, limiter tails 97 mV at 1.57 V, limiter raw offset 3.0 mV rms, StrongARM offset 3.8 mV rms and decision 1.46 ns, converter offset 3.8 mV rms and skew within 0.17 ns, trim DAC DNL 0.003 LSB, Vx 0.493 to 0.511 V, and 0.02 to 0.28 mV of SA2's kick left on the AGC preamp output at the end of a strobe (row sa2_kick_residual, limit 1.25 mV). The limiter bandwidth misses on the extracted limiter and DAC, 164 MHz at ss_hot against 250. The corner crossings and what misses there are in the note "Corner crossings".
+Project rows of the same run: follower current 372 uA at ss_hot with 500 uA into pd, half swing at 0.457 of the peak current at worst, TIA headroom 8.3 mV at ss_cold, search codes at least 21 from an end of their ranges, limiter gain 40.18 dB at ss_hot, limiter tails 97 mV at 1.57 V, limiter raw offset 3.0 mV rms, StrongARM offset 3.8 mV rms and decision 1.46 ns, converter offset 3.8 mV rms and skew within 0.17 ns, trim DAC DNL 0.003 LSB, Vx 0.493 to 0.511 V, and 0.04 to 0.33 mV of SA2's kick left on the AGC preamp output at the end of a strobe (row sa2_kick_residual, limit 1.25 mV). The limiter bandwidth misses on the extracted limiter and DAC, 164 MHz at ss_hot against 250. The corner crossings and what misses there are in the note "Corner crossings".
 
-The drawn blocks have their own configurations, each with one row on the block alone, and each ended in SIGNOFF PASS in the CI run of 9468b85 (limiter and StrongARM again in the run of 7e939f9) (zero DRC errors in KLayout and Magic, LVS match, row met on the extracted netlist, planted layout fault caught):
+The drawn blocks have their own configurations, each with one row on the block alone, and each ended in SIGNOFF PASS in the CI run of 1636df5 (zero DRC errors in KLayout and Magic, LVS match, row met on the extracted netlist, planted layout fault caught):
 
 | block | row | figure on the extracted netlist | area |
 |---|---|---|---|

@@ -50,22 +50,20 @@ The input must be dark from the rising edge of en until cal_done, because both s
 | 1 | threshold code 80 added to the chain code, cal released |
 | 1 | cal_done asserted |
 
-Each trial bit is set on a rising edge of clk, strobed in the low phase and decided at the next rising edge. While cal is high both DACs carry a half-LSB current toward the lower code, so each search ends on the code nearest its null. After release the AGC gate falls to its dark rest, at maximum gain, within 0.07 to 0.24 us of cal_done (channel bench, CI run of 7e939f9), so the first pulse is judged from maximum gain whenever the light starts.
+Each trial bit is set on a rising edge of clk, strobed in the low phase and decided at the next rising edge. While cal is high both DACs carry a half-LSB current toward the lower code, so each search ends on the code nearest its null. After release the AGC gate falls to its dark rest, at maximum gain, within 0.07 to 0.24 us of cal_done (channel bench, CI run of 1636df5), so the first pulse is judged from maximum gain whenever the light starts. With the light 0.45 us after cal_done, the channel bench of the CI run of 7e939f9, on the same circuits, gave the same errors and PWD at 10 and 500 uA; the light 0.25 us after cal_done was not run on the sampled loop.
 
 ## Electrical characteristics
 
-All figures are from the clean-clone CI run of 7e939f9 (`.ci/run`, signoff run on every configuration), except where a row names another run. Every channel-level bench simulated the limiter, trim DAC and StrongARM from their extracted layouts (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads, in ngspice. Rows marked model come from the error model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). The whole table, one column a corner, is in the characterisation table (doc/characterisation.md), generated from the values of the CI run of 9468b85, before the sampled loop; it is not yet generated from the run of 7e939f9. The calibration logic's and the drawn core's figures below are from the run of 9468b85 as well.
+All figures are from the clean-clone CI run of 1636df5 (`.ci/run`, signoff run on every configuration), except where a row names another run. Every channel-level bench simulated the limiter, trim DAC and StrongARM from their extracted layouts (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads, in ngspice. Rows marked model come from the error model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). The whole table, one column a corner, is in the characterisation table (doc/characterisation.md), generated from the values of the same run. The calibration logic's and the drawn core's figures below are from the run of 9468b85.
 
 | parameter | condition | figure | limit | met |
 |---|---|---|---|---|
-| bit errors, PRBS-7 | 10 and 500 uA, every corner | 0 | 0 | yes |
-| pulse-width distortion | 10 uA, every corner | -0.05 to +0.14 ns | within 1.5 ns | yes |
-| pulse-width distortion | 500 uA, every corner | +0.09 to +0.60 ns | within 1.5 ns | yes |
-| bit errors, PRBS-7, from maximum gain | light 1.75 us after cal_done, 10, 50, 150 and 500 uA, every corner | 0 | 0 | yes |
-| pulse-width distortion from maximum gain | 10 uA, every corner | -0.05 to +0.14 ns | within 1.5 ns | yes |
-| pulse-width distortion from maximum gain | 500 uA, every corner | +0.09 to +0.60 ns | within 1.5 ns | yes |
-| bit errors and PWD from maximum gain | 10 uA, typical devices, 1.62 V, 125 C | 0, +0.04 to +0.19 ns | 0, within 1.5 ns | yes |
-| AGC settled within 5% of Vsw | 500 uA | not settled: the swing stands 5.0 to 14.8% above its own Vsw | 1 us | no |
+| bit errors, PRBS-7 | 10 and 500 uA, every corner; one pattern counted from 1 us after the first light, light 1.75 us after cal_done (from maximum gain) | 0 | 0 | yes |
+| pulse-width distortion | 10 uA, every corner, counted and started as above | -0.05 to +0.14 ns | within 1.5 ns | yes |
+| pulse-width distortion | 500 uA, every corner, counted and started as above | +0.09 to +0.60 ns | within 1.5 ns | yes |
+| bit errors, PRBS-7 | 50 and 150 uA, every corner, counted and started as above | 0 | 0 | yes |
+| bit errors and PWD | 10 uA, typical devices, 1.62 V, 125 C, counted and started as above | 0, +0.04 to +0.19 ns | 0, within 1.5 ns | yes |
+| AGC settled within 5% of Vsw | 500 uA | not settled: the swing stands 5.1 to 14.7% above its own Vsw | 1 us | no |
 | calibration time after en | every corner | 2.55 us | 3 us | yes |
 | supply current | tt, 10 and 500 uA | 5.18 to 5.44 mA | 8 mA | yes |
 | threshold error after calibration | ss_cold, 20 samples | -1.14 to +0.89 mV over 19 samples, 2 outside 1 mV; one sample printed no figure, its '1' level moving 1.05 mV over its last 200 ns | within 1 mV | no |
@@ -73,7 +71,7 @@ All figures are from the clean-clone CI run of 7e939f9 (`.ci/run`, signoff run o
 | threshold yield (model searches at DC) | ss_cold, 100 samples | 77 within 1 mV; one sample found no operating point | 98 | no |
 | input noise, 1 kHz to 200 MHz (.noise estimate) | every corner | 0.055 to 0.061 uA rms | 0.15 (stretch 0.08) | yes |
 | PWD added by 100 mV, 1 MHz ripple | 10 uA | 0.31 to 0.88 ns | 1 ns | yes |
-| model PWD less the transistors' | 10 uA, every corner | -0.14 to +0.02 ns | within 0.4 ns | yes |
+| model PWD less the transistors' | 10 uA, every corner | -0.15 to +0.03 ns | within 0.4 ns | yes |
 | TIA overshoot, loop closed | 10, 100, 500 uA | 1.4 to 97.7% | 15% | no |
 | AGC control overshoot | +-20% steps | 0.4 to 18.0%, 218.5% at ff_cold 100 uA | 20% | no |
 | bias settled after the supply ramp | 100 ns and 100 us ramps | 0.17 us | 0.5 us | yes |
@@ -87,7 +85,7 @@ ss_hot is the worst corner for PWD at 500 uA.
 
 ![AGC acquisition of the first 500 uA pulse at tt](curves/agc_tt_ipk_500u.png)
 
-The first 500 uA pulse drives tia_out - dum_out 0.54 V deep at maximum gain at tt. The gate is within 20 mV of its final value 0.56 us after the first light at tt, and 0.32 to 0.76 us over the corners (channel bench, CI run of 7e939f9).
+The first 500 uA pulse drives tia_out - dum_out 0.54 V deep at maximum gain at tt. The gate is within 20 mV of its final value 0.56 us after the first light at tt, and 0.32 to 0.76 us over the corners (channel bench, CI run of 1636df5).
 
 ![Input noise density at tt](curves/noise_tt.png)
 
@@ -126,7 +124,7 @@ The error model (taurx/model.py) gives the pulse-width distortion at 10 uA from 
 
 Every unmet row is listed with its figure and reason in signoff/pending, and the reasons and attempts are in the design notes. In short:
 
-- The regulated swing at 500 uA stands 5.0 to 14.8% above its own Vsw, so the AGC never counts as settled within 5%.
+- The regulated swing at 500 uA stands 5.1 to 14.7% above its own Vsw, so the AGC never counts as settled within 5%.
 - The AGC loop still cycles at ff_cold and 100 uA (AGC control overshoot 218.5%), and the TIA's undershoot on the first 100 uA pulses from maximum gain misses the TIA stability row at tt, ss_cold and ff_cold.
 - The calibrated threshold misses 1 mV on 2 of the 20 samples at ss_cold, and the 100-sample DC yield is 77 against 98, its mean +0.49 mV mostly the regulated swing above Vsw after the AGC search.
 - The acquire rows were not run at the other crossings of supply and temperature.

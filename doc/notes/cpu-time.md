@@ -86,8 +86,28 @@ Cuts made after it, each timed on this machine with one ngspice run on one threa
 
 | cut | before | after | figures |
 |---|---|---|---|
-| The channel bench starts the light 1.75 us after cal_done, as the acquire bench did, and the acquire bench runs the same deck at 50 and 150 uA and at the hot, low-supply point only. At 10 and 500 uA the two benches had given the same figures at all four corners, because the gate rests at maximum gain 0.07 to 0.24 us after cal_done, before the channel's light at 0.45 us. | 25 whole-channel runs | 17, each 1.25 us longer in the dark | not rerun yet |
+| The channel bench starts the light 1.75 us after cal_done, as the acquire bench did, and the acquire bench runs the same deck at 50 and 150 uA and at the hot, low-supply point only. At 10 and 500 uA the two benches had given the same figures at all four corners, because the gate rests at maximum gain 0.07 to 0.24 us after cal_done, before the channel's light at 0.45 us. | 25 whole-channel runs | 17, each 1.25 us longer in the dark | the same errors, PWD, swing and gate figures at 10 and 500 uA (CI run of 1636df5) |
 | The limiter offset sweep runs at 2.5 mV over the 25 mV range, then at 0.25 mV across the bracket of the null alone; every point goes through gmin stepping at ss_cold | 97 s, sample 3 at ss_cold | 17 s | offset 0.146635 mV, tail margin 181.254 mV, gain 55.151 dB and 214.664 MHz, the same to the printed digit |
 | The model's flip level: a 5 mV sweep, then 0.5 mV across the bracket | 554 s for the sweep at ff_cold | 82 s | flip 37.25 mV, the same |
 | The model's chain pattern at a 50 ps step limit in place of 10 ps | 429 s at tt | 111 s | every output edge 6.4 to 6.5 ps later, so widths and skew move by 0.1 ps or less |
 | The TIA's half-swing point: a 2.5 uA sweep, then 0.5 uA across the bracket; at ff_cold every point needs a transient operating point | 21 points | 11 points, 573 s for the whole run at ff_cold | 0.478928 against 0.478927 at tt; 0.486985 at ff_cold, where the run of 7e939f9 had not ended |
+
+The clean-clone `.ci/run` of 1636df5 with these cuts (empty HOME, this machine, 8 cores) took 6171 s of wall time with exit 0 (SIGNOFF OPEN for taurx, PASS for the three drawn blocks): 5387 s for the taurx spec group, 131 s for its faults, and 260 s each for the trim DAC's spec and faults groups, which run after the taurx configuration. Its run folders, read as above, took 661.3 minutes against 834 for 7e939f9:
+
+| bench | runs | sum, min | longest run, min |
+|---|---|---|---|
+| yield | 104 | 110.9 | 1.8 |
+| threshold | 20 | 108.7 | 6.2 |
+| acquire | 9 | 91.4 | 11.1 |
+| channel | 8 | 89.6 | 12.6 |
+| model | 4 | 59.2 | 18.9 |
+| ripple | 4 | 57.5 | 16.3 |
+| loops | 12 | 46.4 | 5.6 |
+| tia_dc | 4 | 24.3 | 20.8 |
+| sa2_kick | 4 | 17.0 | 4.7 |
+| detector | 4 | 13.6 | 4.9 |
+| limiter | 26 | 11.2 | 0.7 |
+| strongarm | 24 | 10.1 | 0.5 |
+| the other ten | 108 | 21.4 | 4.6 |
+
+The tia_dc run at ff_cold started 70 minutes into the spec group and ended last, 20.8 minutes later, so it set the end of the group. The run is still over the 60-minute limit and well over the 30-minute aim; 6171 s leaves about 17 minutes of the 7200 s that CI allows. The whole-channel benches (yield, threshold, acquire, channel, model, ripple, loops) hold 85% of the run time.
