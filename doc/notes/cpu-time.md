@@ -108,6 +108,6 @@ The clean-clone `.ci/run` of 1636df5 with these cuts (empty HOME, this machine, 
 | detector | 4 | 13.6 | 4.9 |
 | limiter | 26 | 11.2 | 0.7 |
 | strongarm | 24 | 10.1 | 0.5 |
-| the other ten | 108 | 21.4 | 4.6 |
+| the other ten | 84 | 21.4 | 4.6 |
 
 The tia_dc run at ff_cold started 70 minutes into the spec group and ended last, 20.8 minutes later, so it set the end of the group. The run is still over the 60-minute limit and well over the 30-minute aim; 6171 s leaves about 17 minutes of the 7200 s that CI allows. The whole-channel benches (yield, threshold, acquire, channel, model, ripple, loops) hold 85% of the run time.
