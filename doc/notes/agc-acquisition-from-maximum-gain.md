@@ -62,10 +62,27 @@ From the clean-clone CI run of 7e939f9 (schematic, limiter, trim DAC and StrongA
 ## The benches now
 At 10 and 500 uA the acquire bench and the channel bench gave the same figures at all four corners in that run, because the gate rests at maximum gain before the channel's light 0.45 us after cal_done. To save CI time the channel bench now starts the light 1.75 us after cal_done (benches/channel.sp, the acquire bench's deck), so the rows function, pwd_10u, pwd_500u and agc_settle are judged from maximum gain, and the acquire bench runs the same deck at 50 and 150 uA and at the hot, low-supply point only; benches/acquire.sp is gone.
 
+## Crossings of supply and temperature
+The acquire bench (the channel deck, light 1.75 us after cal_done, one pattern counted from 1 us after the first light) was run at the other crossings of 1.62 and 1.98 V and of -40 and 125 C with tt, ss and ff devices, nine of them, on the tree of 4937c37 (`signoff sim signoff/taurx.toml acquire --corner C --at vdd=V --at temp=T --at ipk=10u,500u,50u,150u -j 1`, one clone a crossing, nine at once; limiter, trim DAC and StrongARM extracted). ss_cold and ff_cold below name the devices and passives of those corners; vdd and temperature are the crossing's.
+
+| crossing | 10 uA: errors, PWD (ns) | 500 uA: errors, PWD (ns) |
+|---|---|---|
+| tt, 1.62 V, -40 C | 0, +0.10 to +0.13 | 0, +0.19 to +0.33 |
+| tt, 1.62 V, 125 C | 0, +0.04 to +0.19 | 0, +0.40 to +0.66 |
+| tt, 1.98 V, -40 C | 0, +0.08 to +0.12 | 0, +0.15 to +0.33 |
+| tt, 1.98 V, 125 C | 0, +0.08 to +0.30 | 0, +0.39 to +0.57 |
+| ss, 1.98 V, -40 C | 0, +0.09 to +0.13 | 0, +0.13 to +0.26 |
+| ss, 1.98 V, 125 C | 0, +0.08 to +0.25 | 0, +0.27 to +0.45 |
+| ff, 1.62 V, -40 C | 0, +0.08 to +0.11 | 0, +0.21 to +0.34 |
+| ff, 1.62 V, 125 C | 0, -0.18 to +0.12 | 0, +0.58 to +0.94 |
+| ff, 1.98 V, 125 C | 0, -0.39 to +0.20 | 0, +0.79 to +1.05 |
+
+At 50 uA, tt at 1.62 V and 125 C gave 0 errors and +0.33 to +0.48 ns, and ff at 1.62 V and 125 C 0 errors and +0.42 to +0.58 ns. The other seven crossings at 50 uA and all nine at 150 uA had not finished when the stop ended, and are not recorded. Every recorded point holds 0 errors and 1.5 ns; the widest PWD, +1.05 ns, is at fast devices, 1.98 V and 125 C, at 500 uA.
+
 ## What is left
 - At ff_cold and 100 uA the loop still cycles with a period near 400 ns (agc_stability). Its cause was not looked into: no run with the loop nets saved was made there.
 - The swing at 500 uA stands 5 to 15% above its own Vsw, because the sampled true detector still reads the '1' level differently from the replica on pulses (stretch rows budget_detector_*).
 - The TIA's undershoot on the first 100 uA pulses from maximum gain misses tia_stability at three corners.
-- The acquire rows were not run at the other crossings of 1.62 and 1.98 V and of -40 and 125 C (make crossings): a run was started on 3d712f7 and stopped before any point had finished, to leave the cores to CI. They stay listed in signoff/pending.
+- At the crossings, 50 uA at seven of the nine and 150 uA at all nine were not finished (section above). They stay listed in signoff/pending.
 - The AGC has no drawn layout; like the TIA and the bias, it is simulated from its schematic.
 
