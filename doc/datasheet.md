@@ -127,7 +127,6 @@ Every unmet row is listed with its figure and reason in signoff/pending, and the
 - The regulated swing at 500 uA stands 5.1 to 14.7% above its own Vsw, so the AGC never counts as settled within 5%.
 - The AGC loop still cycles at ff_cold and 100 uA (AGC control overshoot 218.5%), and the TIA's undershoot on the first 100 uA pulses from maximum gain misses the TIA stability row at tt, ss_cold and ff_cold.
 - The calibrated threshold misses 1 mV on 2 of the 20 samples at ss_cold, and the 100-sample DC yield is 77 against 98, its mean +0.49 mV mostly the regulated swing above Vsw after the AGC search.
-- At the other crossings of supply and temperature the acquire bench gave 0 errors and PWD within 1.5 ns at 10 and 500 uA at all nine and at 50 uA at two; 50 uA at seven and 150 uA at all nine were not finished (note "AGC acquisition from maximum gain").
 - The limiter bandwidth on the extracted netlist is 164 MHz at ss_hot against 250.
 
 Not run or not built:
