@@ -17,11 +17,7 @@ xtia_t vdd 0 pd tia_out vg ibp_tia_t ixn_tia_t dum_out tia
 xtia_d vdd 0 dum_in dum_out vg ibp_tia_d ixn_tia_d dum_out tia
 
 * DUMMY PHOTODIODE
-xcd1 dum_in vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-xcd2 dum_in vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-xcd3 dum_in vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-xcd4 dum_in vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-xcpad dum_in 0 sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xdpd dum_in vdd 0 dummy_pd
 
 * WIRE ESTIMATES
 cw_tia_out tia_out 0 10f

@@ -10,12 +10,7 @@ xtia_t vdd vss pd tia_out vg ibp_tia_t ixn_tia_t dum_out tia
 xtia_d vdd vss dum_in dum_out vg ibp_tia_d ixn_tia_d dum_out tia
 
 * DUMMY PHOTODIODE
-* Four MIM units of 500 um2 stand for the 2 pF photodiode, one unit of 125 um2 for its pad.
-xcd1 dum_in vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-xcd2 dum_in vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-xcd3 dum_in vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-xcd4 dum_in vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-xcpad dum_in vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xdpd dum_in vdd vss dummy_pd
 
 * AGC
 xagc vdd vss tia_out dum_out vg cal out a6 a5 a4 a3 a2 a1 a0 pre_p pre_n isw ibn_agc ixn_agc agc
