@@ -299,4 +299,12 @@ agc-loop only (note "Windowed AGC loop, first cut").
      - blocks function, PWD
      - Sampled loop (D0, D1); shunt drive from dum_out
      - channel and acquire rows from maximum gain: met at four corners (CI run of 1636df5);
-       crossings not run
+       0 errors at the 36 points of the nine other crossings (signoff sim, note "AGC acquisition
+       from maximum gain")
+   * - D7
+     - Dummy MIM 4.05 pF against the photodiode's 2 pF: 1 MHz supply ripple reached
+       tia_out - dum_out at 123 to 281 mV/V
+     - adds ripple PWD
+     - Two units, 2.00 pF at tt
+     - dummy bench, rows dummy_capacitance and dummy_supply_transfer: met, 18 to 27 mV/V
+       off tt

@@ -86,7 +86,7 @@ The three layouts, drawn by layout/render.py from the built GDS:
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit a block (bias, tia, agc, limiter, trim_dac, strongarm, d2c) and the top, taurx.spice |
+| spice/ | one subcircuit a block (bias, tia, dummy_pd, agc, limiter, trim_dac, strongarm, d2c) and the top, taurx.spice |
 | layout/ | one klayout.db script each for the limiter, trim DAC and StrongARM, and the PNG renderer |
 | rtl/ | the calibration FSM, its d_cosim wrapper and its self-checking bench |
 | benches/ | ngspice testbenches, one per figure group |
