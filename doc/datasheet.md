@@ -69,8 +69,9 @@ All figures are from the clean-clone CI run of 1636df5 (`.ci/run`, signoff run o
 | threshold error after calibration | ss_cold, 20 samples | -1.14 to +0.89 mV over 19 samples, 2 outside 1 mV; one sample printed no figure, its '1' level moving 1.05 mV over its last 200 ns | within 1 mV | no |
 | threshold error before trim | ss_cold, 20 samples | -9.10 to +10.07 mV | reported | |
 | threshold yield (model searches at DC) | ss_cold, 100 samples | 77 within 1 mV; one sample found no operating point | 98 | no |
-| input noise, 1 kHz to 200 MHz (.noise estimate) | every corner | 0.055 to 0.061 uA rms | 0.15 (stretch 0.08) | yes |
-| PWD added by 100 mV, 1 MHz ripple | 10 uA | 0.31 to 0.88 ns | 1 ns | yes |
+| input noise, 1 kHz to 200 MHz (.noise estimate) | every corner, signoff sim of 8eaf1c7 | 0.046 to 0.051 uA rms | 0.15 (stretch 0.08) | yes |
+| PWD added by 100 mV, 1 MHz ripple | 10 uA, every corner, signoff sim of 8eaf1c7 | 0.04 to 0.18 ns | 1 ns | yes |
+| supply to tia_out - dum_out, 1 MHz, dark | every corner, signoff sim of 8eaf1c7 | 0.05 mV/V at tt, 18 to 27 mV/V at the other corners | 70 mV/V (project row) | yes |
 | model PWD less the transistors' | 10 uA, every corner | -0.15 to +0.03 ns | within 0.4 ns | yes |
 | TIA overshoot, loop closed | 10, 100, 500 uA | 1.4 to 97.7% | 15% | no |
 | AGC control overshoot | +-20% steps | 0.4 to 18.0%, 218.5% at ff_cold 100 uA | 20% | no |
