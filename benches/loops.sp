@@ -1,4 +1,4 @@
-TIA and AGC loop stability, light step and +-20 % amplitude steps
+TIA and AGC loop stability, light step and +-20 % amplitude steps; bit errors of out on the same light
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -21,8 +21,14 @@ iupper vdd_pd lsense pulse(0 {0.2*ipk} 3800.05n 1.25n 1.25n 98.75n 200n)
 .option method=gear klu
 
 .control
-save xdut.tia_out xdut.dum_out xdut.vg
+save xdut.tia_out xdut.dum_out xdut.vg out vlight#branch
 tran 0.1n 5.4u 0 0.5n
+
+* RECORD FOR THE BIT ERRORS (python3 -m taurx.loops)
+set wr_singlescale
+set wr_vecnames
+let light = vlight#branch
+wrdata loops.txt v(out) light
 
 * TIA STEP, last pulse before the amplitude step
 let on = 2000.05n
