@@ -308,3 +308,9 @@ agc-loop only (note "Windowed AGC loop, first cut").
      - Two units, 2.00 pF at tt
      - dummy bench, rows dummy_capacitance and dummy_supply_transfer: met, 18 to 27 mV/V
        off tt
+   * - D8
+     - From maximum gain, runs of eight '1's at 100 uA lost pulses: the loop swung inside each
+       run behind about 25 ns of lag
+     - blocks function, tia_stability
+     - Integrator capacitor 3 to 6 pF
+     - loops bench, rows runs_of_eight_function and tia_stability_100u_typical

@@ -119,6 +119,8 @@ class Loop:
     gate_rest_v: float = 0.1                # the dark clamp
     gate_top_v: float = 1.8
     timer_us: float = 1.0
+    integrator_ns: float = 0.0              # lag of the integrator's output current, its output mirror
+    run_delay_ns: float = 0.0               # sample to the integrator's start
     gate_by_contact: bool = True
     release_outside_window: bool = False
     free_running: bool = False              # first cut: no window, no sampling, droop always on
@@ -130,7 +132,8 @@ class Loop:
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise ModelError(f"{name} must be positive and finite, not {value}")
-        for name in ("latency_ns", "window_delay_ns", "contact_mv", "contact_ns", "preamp_ns", "droop_mv_per_us"):
+        for name in ("latency_ns", "window_delay_ns", "contact_mv", "contact_ns", "preamp_ns", "droop_mv_per_us",
+                     "integrator_ns", "run_delay_ns"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise ModelError(f"{name} must be finite and not negative, not {value}")
@@ -195,12 +198,17 @@ def simulate(law, loop, time_ns, light_ua, gate_v=None, held_mv=0.0, dark=None):
     up, down = loop.slew_up_v_per_us * dt * 1e-3, loop.slew_down_v_per_us * dt * 1e-3
     reference = (loop.gate_rest_v + loop.gate_top_v) / 2
 
+    mirror = 1 - math.exp(-dt / loop.integrator_ns) if loop.integrator_ns > 0 else 1.0
+    run_delay = int(round(loop.run_delay_ns / dt))
+
     g = loop.gate_rest_v if gate_v is None else gate_v
     dark = gate_v is None if dark is None else dark
     d, h = 0.0, held_mv
     sampled = output = held_mv
     last_edge = -10 ** 9 if dark else 0
     high_for = 0
+    sample_for = 0
+    rate = 0.0
     for n in range(steps):
         # TIA AND DECISION
         d += (law.swing(g, light_ua[n]) - d) * tia
@@ -232,10 +240,13 @@ def simulate(law, loop, time_ns, light_ua, gate_v=None, held_mv=0.0, dark=None):
         output += (sampled - output) * preamp
 
         # INTEGRATOR
-        if sample:
-            error = (output - loop.vsw_mv) * 1e-3 - (g - reference) / loop.dc_gain
-            step = min(max(loop.k_per_s * error * dt * 1e-9, -up), down)
-            g = min(max(g + step, loop.gate_rest_v), loop.gate_top_v)
+        # The output current follows the error through the mirror's lag at all times, and reaches
+        # the gate from run_delay after the sample starts until it ends.
+        sample_for = sample_for + 1 if sample else 0
+        error = (output - loop.vsw_mv) * 1e-3 - (g - reference) / loop.dc_gain
+        rate += (min(max(loop.k_per_s * error * dt * 1e-9, -up), down) - rate) * mirror
+        if sample_for > run_delay:
+            g = min(max(g + rate, loop.gate_rest_v), loop.gate_top_v)
 
         trace["depth"][n], trace["held"][n], trace["preamp"][n], trace["gate"][n] = d, h, output, g
         trace["decision"][n], trace["window"][n], trace["sample"][n] = decided, window, sample
@@ -315,6 +326,28 @@ def step_case(law, loop, current_ua):
         up = average(3800 + k * period_ns, 4000 + k * period_ns)
         excursion = max(excursion, (down - lower) / (lower - before), (up - end) / (end - lower))
     return {"gate_overshoot_pct": 100 * excursion, "trace": trace, "time_ns": time_ns}
+
+
+def runs_case(law, loop, current_ua, run_bits=8, length_us=3.2, start_ns=200.0, count_after_ns=1000.0):
+    """Bit errors counted from count_after_ns after the first light, and the depth at the centre of every
+    counted '1', from the dark over runs of run_bits '1's and as many '0's, as the loops bench lights them."""
+    bits = np.resize(np.r_[np.ones(run_bits, int), np.zeros(run_bits, int)], int((length_us * 1e3 - start_ns) / BIT_NS))
+    time_ns = np.arange(0.0, start_ns + len(bits) * BIT_NS + 20, STEP_NS)
+    trace = simulate(law, loop, time_ns, light_wave(time_ns, bits, start_ns, current_ua))
+    errors, depths = 0, []
+    for index, bit in enumerate(bits):
+        centre = start_ns + (index + 0.5) * BIT_NS
+        if centre < start_ns + count_after_ns:
+            continue
+        step = int(round((centre + loop.latency_ns + 3) / STEP_NS))
+        if step >= len(time_ns):
+            break
+        errors += int(trace["decision"][step] != bool(bit))
+        if bit:
+            depths.append(float(trace["depth"][int(round(centre / STEP_NS))]))
+    if not depths:
+        raise ModelError("no '1' inside the count")
+    return {"errors": errors, "depth_mv": (min(depths), max(depths)), "trace": trace, "time_ns": time_ns}
 
 
 def figures(law, loop, levels_ua=(10.0, 100.0, 500.0), phases=PHASES):

@@ -174,3 +174,28 @@ def test_first_order_time_constant_of_a_step():
         assert first_order_ns(time_ns, depth, 80.0, 20.0) == pytest.approx(tau, rel=0.01)
     with pytest.raises(ModelError):
         first_order_ns(time_ns, np.zeros_like(time_ns), 80.0, 20.0)
+
+
+def test_integrator_lag_swings_the_depth_inside_long_runs():
+    # 100 uA over runs of eight from the dark, on a law of S = 0.75 at Vsw (the loops bench's slope at
+    # tt). With the preamp's 9 ns and the output mirror's 14 ns the depth at the centre of each '1'
+    # swings widely; the integrator on 4.5 pF in place of 3.3 pF (rate and slew times 3.3/4.5) keeps it
+    # within a third of that, and without the lags it stays within a few mV.
+    law = loop_model.exponential_law(16.0, 0.95, 0.1, range_mv=550.0)
+    built = loop_model.Loop(gate_rest_v=0.6, k_per_s=1.2e8, preamp_ns=9, integrator_ns=14, run_delay_ns=2.5,
+                 slew_up_v_per_us=4, slew_down_v_per_us=4)
+    scale = 3.3 / 4.5
+    larger = replace(built, k_per_s=built.k_per_s * scale, slew_up_v_per_us=4 * scale, slew_down_v_per_us=4 * scale)
+    spread = {}
+    for name, loop in (("built", built), ("larger", larger), ("no lag", replace(built, integrator_ns=0, preamp_ns=3))):
+        low, high = loop_model.runs_case(law, loop, 100.0)["depth_mv"]
+        spread[name] = high - low
+    assert spread["built"] > 50
+    assert spread["larger"] < spread["built"] / 2
+    assert spread["no lag"] < 10
+
+
+def test_runs_case_needs_a_counted_one():
+    law = loop_model.exponential_law(16.0, 0.95, 0.1, range_mv=550.0)
+    with pytest.raises(ModelError):
+        loop_model.runs_case(law, loop_model.Loop(gate_rest_v=0.6), 100.0, length_us=1.0)

@@ -18,3 +18,20 @@ A copy of the tt run with the loop's nets saved (not committed) shows:
 - Once decisions come back, the gate swings inside every run by about 80 mV (1.11 to 1.19 V) on a cycle of about 95 ns, and the depth of tia_out - dum_out between 51 and 104 mV. This is what the loops bench reads as TIA overshoot.
 - Inside a run the loop is continuous: the integrator runs for as long as the window is open. Its path lags by about 25 ns: about 3 ns from the depth to the sample, about 9 ns from the sample to the preamp output, and about 12 ns from the preamp output to the integrator's output current (pa_p - pa_n crosses zero 12.5 ns before the gate turns), the pole of the PMOS output mirror (xiu1 and xio1, about 2.2 pF of gate at 10 uA). With about 1.2e8 /s per volt of swing error on the gate and a slope of about 0.75 mV of swing per mV of gate at 100 uA (tt, from the loops bench's gate step of 22.4 mV for the 20% step: 75 mV x ln 1.25 / 22.4 mV), the loop's gain at the 95 ns cycle is above one.
 - PRBS-7 runs are mostly short, so the integrator stops before the cycle builds up.
+
+## Attempts
+Each was run as `signoff sim signoff/taurx.toml loops` (schematic, drawn core extracted), first at tt and ff_cold at 100 uA, on a copy of the tree with the dummy photodiode at 2 pF:
+
+| attempt | change | tt 100 uA: errors, tia %, agc % | ff_cold 100 uA: errors, tia %, agc % |
+|---|---|---|---|
+| as built | integrator on 3.3 pF (3 pF of MIM) | 16, 77.2, 3.3 | 2, 93.9, 219.5 |
+| 1 | the integrator's PMOS output mirror at L 1 and half the width (same overdrive, a quarter of the gate), so its pole moves from about 12 to about 3 ns | 0, 10.3, 9.8 | 0, 5.0, 32.8 |
+| 2 | 4.5 pF of MIM on the gate: rate and slew times 0.73 | 0, 9.1, 2.8 | 0, 9.5, 12.4 |
+| 3 | 6 pF of MIM on the gate: rate and slew times 0.55 | 0, 9.2, 1.9 | 0, 10.3, 1.1 |
+
+Attempt 1 cuts the lag itself, but a quarter of the gate area doubles the mirror's mismatch, and that current error reaches the swing outside the AGC search (note "AGC loop residual after the search"); it also still cycles at ff_cold. Attempts 2 and 3 lower the loop's rate and keep the integrator's offset and mismatch as they were. At all twelve points of the loops bench, attempt 2 missed tia_stability at ss_cold and 100 uA (16.8%), and attempt 3 held every point: tia_overshoot_pct 1.2 to 13.6%, agc_overshoot_pct 0.002 to 1.9% and 0 errors at 10, 100 and 500 uA at the four corners.
+
+## Fix
+The gate carries 6 pF of MIM (xci1, 54.62 um square) in place of 3 pF. The integrator's rate falls to about 6.5e7 /s per volt of swing error at tt, and its slew by the same factor.
+
+On the same copy of the tree, the channel and acquire benches (`signoff sim`, all their points) gave 0 errors everywhere. PWD is -0.02 to +0.59 ns at 10 uA, +0.14 to +1.35 ns at 500 uA (+1.35 at ss_hot, against +0.60 ns on the 3 pF loop), +0.16 to +0.53 ns at 50 and 150 uA, and +0.08 to +0.18 ns at 10 uA with tt devices at 1.62 V and 125 C. The price of the lower rate is a slower acquisition: at ss_cold and 10 uA the gate comes within 20 mV of its end about 1.25 us after the first light, so the counted pattern, which starts 1 us after it, begins while the loop is still settling, and the widths spread more. The 500 uA PWD at ss_hot keeps 0.15 ns of its 1.5 ns limit.

@@ -10,7 +10,7 @@ The AGC loop was sized with a behavioural model (taurx/agc_model.py) before its 
 - contact, the depth within contact_mv of the hold on the shallow side, seen contact_ns late;
 - the sample, asserted while the window is open and contact is seen, or while the timer has expired. The preamp's input tracks the hold only while the sample is asserted, and its output follows with preamp_ns;
 - the replica on the dummy, which sees a steady level, so the held depth is what the preamp reads;
-- an integrator that moves the gate at k_per_s per volt of error while the sample is asserted and holds otherwise. The error is the preamp output less Vsw, less the gate's distance from mid-range over dc_gain. The rate is clipped to slew_up_v_per_us toward higher gain (gate down) and slew_down_v_per_us toward lower gain, and the gate is clamped between gate_rest_v and gate_top_v.
+- an integrator that moves the gate at k_per_s per volt of error from run_delay_ns after the sample is asserted until it ends, and holds otherwise; its rate follows the error through a first-order lag of integrator_ns, the output mirror's pole, at all times. The error is the preamp output less Vsw, less the gate's distance from mid-range over dc_gain. The rate is clipped to slew_up_v_per_us toward higher gain (gate down) and slew_down_v_per_us toward lower gain, and the gate is clamped between gate_rest_v and gate_top_v.
 
 A case started from the dark begins at gate_rest_v with the timer expired. A case started from a settled gate begins with the timer cleared.
 
@@ -31,6 +31,7 @@ A case started from the dark begins at gate_rest_v with the timer expired. A cas
 | dc_gain | 5000 | |
 | gate_rest_v, gate_top_v | 0.1, 1.8 | V |
 | timer_us | 1.0 | us |
+| integrator_ns, run_delay_ns | 0, 0 | ns |
 
 Three flags are kept for comparisons. gate_by_contact set false samples during the whole window, release_outside_window lets the hold release at any time, and free_running gives the first cut's loop (`first_cut`), with a hold that droops at droop_mv_per_us toward the depth and an integrator that is never gated (about 70 uS into 3 pF, 2 V/us).
 
@@ -63,5 +64,8 @@ The transistors follow the model's structure (spice/agc.spice, note "AGC acquisi
 
 - The release is 4 V/us, and 16 V/us while the preamp reads about 20 mV or more of error, which keeps acquisition from waiting on contact.
 - The integrator starts 2.5 ns after each sample, so the preamp's lag does not carry the previous sample into the next one. This is what the model's late depths above Vsw came from.
-- The integrator takes about 400 uS per volt of swing error at tt and 250 uS at ss_hot, about 1.2e8 and 7.5e7 /s per volt on the gate's 3.3 pF (a DC run of the channel with the gate forced at 0.93 V and the light swept from 8 to 13 uA, a scratch deck that is not committed), and about 8 uA at most.
+- The integrator takes about 400 uS per volt of swing error at tt and 250 uS at ss_hot (a DC run of the channel with the gate forced at 0.93 V and the light swept from 8 to 13 uA, a scratch deck that is not committed), and about 8 uA at most. On the gate's 3.3 pF that was about 1.2e8 and 7.5e7 /s per volt; the gate now has 6 pF of MIM (note "AGC loop on long runs"), about 6.5e7 /s per volt at tt.
 - The gate rests at a dark clamp near 0.55 to 0.65 V, not at 0.1 V.
+
+## Long runs
+`runs_case` lights the loop from the dark with runs of eight '1's and eight '0's, as the loops bench does, and returns the bit errors counted from 1 us after the first light and the depth at the centre of every counted '1'. On a law of S = 0.75 at Vsw (16 kOhm up to 0.95 V, a factor e every 0.1 V of gate, the loops bench's slope at tt and 100 uA), with preamp_ns = 9, integrator_ns = 14, run_delay_ns = 2.5, 1.2e8 /s per volt and 4 V/us, the centre depths of the counted '1's spread from 53 to 111 mV: the loop swings inside each run, as the transistors do (note "AGC loop on long runs"). With the rate and the slew times 3.3/4.5 they spread from 64 to 86 mV, and without the two lags (integrator_ns = 0, preamp_ns = 3) from 69 to 76 mV (test_integrator_lag_swings_the_depth_inside_long_runs). These figures are from the model alone. It showed the lag as the cause, and a smaller rate as a cure that keeps the integrator's offset and mismatch; the size of the capacitor was then taken from loops runs on the transistors, because on this law the model did not rank 4.5 and 6 pF as the transistors do.
