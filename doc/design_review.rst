@@ -305,9 +305,8 @@ agc-loop only (note "Windowed AGC loop, first cut").
      - Dummy MIM 4.05 pF against the photodiode's 2 pF: 1 MHz supply ripple reached
        tia_out - dum_out at 123 to 281 mV/V
      - adds ripple PWD
-     - Two units, 2.00 pF at tt
-     - dummy bench, rows dummy_capacitance and dummy_supply_transfer: met, 18 to 27 mV/V
-       off tt
+     - None yet: two units (2.00 pF) moved the calibrated threshold
+     - dummy bench, rows dummy_capacitance and dummy_supply_transfer. Open
    * - D8
      - From maximum gain, runs of eight '1's at 100 uA lost pulses: the loop swung inside each
        run behind about 25 ns of lag

@@ -33,8 +33,8 @@ All figures below are from the clean-clone CI run of commit 1636df5 on this mach
 | supply current, tt | 8 mA | 5.44 mA at 10 uA | channel | met |
 | out edges between en and the first light | 0 | 0 | channel | met |
 | threshold error after calibration, ss_cold | within 1 mV | -1.14 to +0.89 mV over 19 of 20 samples, 2 outside; one sample printed no figure, its '1' level moving 1.05 mV over its last 200 ns; before trim -9.1 to +10.1 mV | threshold | missed |
-| input noise, 1 kHz to 200 MHz | 0.15 uA rms | 0.051 uA rms at ss_hot (stretch 0.08 met; signoff sim of 8eaf1c7) | noise | met |
-| PWD added by 100 mV, 1 MHz ripple | 1 ns | 0.18 ns at ss_hot; 0.04 to 0.15 ns elsewhere (signoff sim of 8eaf1c7) | ripple | met |
+| input noise, 1 kHz to 200 MHz | 0.15 uA rms | 0.061 uA rms (stretch 0.08 met) | noise | met |
+| PWD added by 100 mV, 1 MHz ripple | 1 ns | 0.88 ns at ss_hot; 0.31 to 0.54 ns elsewhere | ripple | met |
 | TIA overshoot, loop closed | 15% | 97.7% at ff_cold, 100 uA; missed at 3 of 12 points, all at 100 uA | loops | missed |
 | AGC control overshoot after +-20% steps | 20% | 218.5% at ff_cold, 100 uA; 0.4 to 18.0% at the other 11 points | loops | missed at ff_cold, 100 uA |
 | bias settled after the supply ramp | 0.5 us | 0.17 us | startup | met |
@@ -55,7 +55,7 @@ The threshold budget is split into lines, each with a bench of its own at every 
 | the same on a long run | 0.2 mV | -0.48 to -0.002 mV | detector |
 | caught overshoot against the flat '1' level, at the threshold | 0.05 mV | 0.59 to 4.32 mV | detector |
 
-Project rows of the same run: follower current 372 uA at ss_hot with 500 uA into pd, half swing at 0.457 of the peak current at worst, TIA headroom 8.3 mV at ss_cold, search codes at least 21 from an end of their ranges, limiter gain 40.18 dB at ss_hot, limiter tails 97 mV at 1.57 V, limiter raw offset 3.0 mV rms, StrongARM offset 3.8 mV rms and decision 1.46 ns, converter offset 3.8 mV rms and skew within 0.17 ns, trim DAC DNL 0.003 LSB, Vx 0.493 to 0.511 V, and 0.04 to 0.33 mV of SA2's kick left on the AGC preamp output at the end of a strobe (row sa2_kick_residual, limit 1.25 mV). The dummy photodiode carries 2.00 pF to vdd at tt (row dummy_capacitance), and 1 MHz on the supply reaches tia_out - dum_out at 0.05 mV/V at tt and 18 to 27 mV/V at the other corners, against 70 (row dummy_supply_transfer; signoff sim of 8eaf1c7). The limiter bandwidth misses on the extracted limiter and DAC, 164 MHz at ss_hot against 250. The corner crossings and what misses there are in the note "Corner crossings".
+Project rows of the same run: follower current 372 uA at ss_hot with 500 uA into pd, half swing at 0.457 of the peak current at worst, TIA headroom 8.3 mV at ss_cold, search codes at least 21 from an end of their ranges, limiter gain 40.18 dB at ss_hot, limiter tails 97 mV at 1.57 V, limiter raw offset 3.0 mV rms, StrongARM offset 3.8 mV rms and decision 1.46 ns, converter offset 3.8 mV rms and skew within 0.17 ns, trim DAC DNL 0.003 LSB, Vx 0.493 to 0.511 V, and 0.04 to 0.33 mV of SA2's kick left on the AGC preamp output at the end of a strobe (row sa2_kick_residual, limit 1.25 mV). The limiter bandwidth misses on the extracted limiter and DAC, 164 MHz at ss_hot against 250. The corner crossings and what misses there are in the note "Corner crossings".
 
 The drawn blocks have their own configurations, each with one row on the block alone, and each ended in SIGNOFF PASS in the CI run of 1636df5 (zero DRC errors in KLayout and Magic, LVS match, row met on the extracted netlist, planted layout fault caught):
 

@@ -50,7 +50,7 @@ The input must be dark from the rising edge of en until cal_done, because both s
 | 1 | threshold code 80 added to the chain code, cal released |
 | 1 | cal_done asserted |
 
-Each trial bit is set on a rising edge of clk, strobed in the low phase and decided at the next rising edge. While cal is high both DACs carry a half-LSB current toward the lower code, so each search ends on the code nearest its null. After release the AGC gate falls to its dark rest, at maximum gain, within 0.07 to 0.24 us of cal_done (channel bench, CI run of 1636df5), so the first pulse is judged from maximum gain whenever the light starts. The channel and acquire rows below hold for light that starts 1.75 us after cal_done. An earlier start is not characterised on the circuits of today: 0.45 us after cal_done gave the same errors and PWD at 10 and 500 uA in the CI run of 7e939f9, before the dummy photodiode was sized to the photodiode, and 0.25 us after cal_done was not run on the sampled loop.
+Each trial bit is set on a rising edge of clk, strobed in the low phase and decided at the next rising edge. While cal is high both DACs carry a half-LSB current toward the lower code, so each search ends on the code nearest its null. After release the AGC gate falls to its dark rest, at maximum gain, within 0.07 to 0.24 us of cal_done (channel bench, CI run of 1636df5), so the first pulse is judged from maximum gain whenever the light starts. The channel and acquire rows below hold for light that starts 1.75 us after cal_done. An earlier start is not characterised on the circuits of today: 0.45 us after cal_done gave the same errors and PWD at 10 and 500 uA in the CI run of 7e939f9, before the integrator moved to 6 pF, and 0.25 us after cal_done was not run on the sampled loop.
 
 ## Electrical characteristics
 
@@ -69,9 +69,8 @@ All figures are from the clean-clone CI run of 1636df5 (`.ci/run`, signoff run o
 | threshold error after calibration | ss_cold, 20 samples | -1.14 to +0.89 mV over 19 samples, 2 outside 1 mV; one sample printed no figure, its '1' level moving 1.05 mV over its last 200 ns | within 1 mV | no |
 | threshold error before trim | ss_cold, 20 samples | -9.10 to +10.07 mV | reported | |
 | threshold yield (model searches at DC) | ss_cold, 100 samples | 77 within 1 mV; one sample found no operating point | 98 | no |
-| input noise, 1 kHz to 200 MHz (.noise estimate) | every corner, signoff sim of 8eaf1c7 | 0.046 to 0.051 uA rms | 0.15 (stretch 0.08) | yes |
-| PWD added by 100 mV, 1 MHz ripple | 10 uA, every corner, signoff sim of 8eaf1c7 | 0.04 to 0.18 ns | 1 ns | yes |
-| supply to tia_out - dum_out, 1 MHz, dark | every corner, signoff sim of 8eaf1c7 | 0.05 mV/V at tt, 18 to 27 mV/V at the other corners | 70 mV/V (project row) | yes |
+| input noise, 1 kHz to 200 MHz (.noise estimate) | every corner | 0.055 to 0.061 uA rms | 0.15 (stretch 0.08) | yes |
+| PWD added by 100 mV, 1 MHz ripple | 10 uA | 0.31 to 0.88 ns | 1 ns | yes |
 | model PWD less the transistors' | 10 uA, every corner | -0.15 to +0.03 ns | within 0.4 ns | yes |
 | TIA overshoot, loop closed | 10, 100, 500 uA | 1.4 to 97.7% | 15% | no |
 | AGC control overshoot | +-20% steps | 0.4 to 18.0%, 218.5% at ff_cold 100 uA | 20% | no |

@@ -20,7 +20,7 @@ A copy of the tt run with the loop's nets saved (not committed) shows:
 - PRBS-7 runs are mostly short, so the integrator stops before the cycle builds up.
 
 ## Attempts
-Each was run as `signoff sim signoff/taurx.toml loops` (schematic, drawn core extracted), first at tt and ff_cold at 100 uA, on a copy of the tree with the dummy photodiode at 2 pF:
+Each was run as `signoff sim signoff/taurx.toml loops` (schematic, drawn core extracted), first at tt and ff_cold at 100 uA, on a copy of the tree with the dummy photodiode at 2 pF (an attempt of the note "Dummy photodiode capacitance" that was later left out):
 
 | attempt | change | tt 100 uA: errors, tia %, agc % | ff_cold 100 uA: errors, tia %, agc % |
 |---|---|---|---|
@@ -35,3 +35,5 @@ Attempt 1 cuts the lag itself, but a quarter of the gate area doubles the mirror
 The gate carries 6 pF of MIM (xci1, 54.62 um square) in place of 3 pF. The integrator's rate falls to about 6.5e7 /s per volt of swing error at tt, and its slew by the same factor.
 
 On the same copy of the tree, the channel and acquire benches (`signoff sim`, all their points) gave 0 errors everywhere. PWD is -0.02 to +0.59 ns at 10 uA, +0.14 to +1.35 ns at 500 uA (+1.35 at ss_hot, against +0.60 ns on the 3 pF loop), +0.16 to +0.53 ns at 50 and 150 uA, and +0.08 to +0.18 ns at 10 uA with tt devices at 1.62 V and 125 C. The price of the lower rate is a slower acquisition: at ss_cold and 10 uA the gate comes within 20 mV of its end about 1.25 us after the first light, so the counted pattern, which starts 1 us after it, begins while the loop is still settling, and the widths spread more. The 500 uA PWD at ss_hot keeps 0.15 ns of its 1.5 ns limit.
+
+With the dummy photodiode back at its four units, the loops bench on the kept tree (signoff sim, all twelve points) gives tia_overshoot_pct 1.1 to 13.6%, agc_overshoot_pct 0.02 to 1.98% and 0 errors, within 0.1 of a percentage point of the figures above at every point. The channel and acquire figures above are from the copy with the dummy at 2 pF; those of the kept tree are in the README and the datasheet, from CI.
