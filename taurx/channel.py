@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from taurx.measure import (BIT, MeasureError, bit_errors, crossings, edges_between, latency, lost_pulses, post,
-                           pulses, width_distortion)
+from taurx.measure import (BIT, MeasureError, bit_errors, crossings, edges_between, latency, light_and_output,
+                           lost_pulses, post, pulses, width_distortion)
 
 COUNT_AFTER = 1e-6            # first light to the counted pattern
 PATTERN = 127 * BIT
@@ -51,16 +51,7 @@ def figures(columns, vdd):
 
     The light may start at any bit boundary; one pattern is counted from COUNT_AFTER later.
     """
-    time = columns["time"]
-    light = columns["light"]
-    peak = np.max(light)
-    if not peak > 0:
-        raise MeasureError("no light in the record")
-    light_level = light / peak
-    out_level = columns["v(out)"] / vdd
-    light_pulses = pulses(time, light_level, 0.5)
-    if not light_pulses:
-        raise MeasureError("no whole light pulse in the record")
+    time, light_level, out_level, light_pulses = light_and_output(columns, vdd)
     light_start = light_pulses[0].start
     window = (light_start + COUNT_AFTER, light_start + COUNT_AFTER + PATTERN)
     if time[-1] < window[1] + 20e-9:

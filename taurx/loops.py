@@ -6,25 +6,14 @@ the last bit whose latency the record still holds.
 
 import sys
 
-import numpy as np
-
 from taurx.channel import COUNT_AFTER
-from taurx.measure import BIT, MeasureError, bit_errors, latency, lost_pulses, post, pulses
+from taurx.measure import BIT, MeasureError, bit_errors, latency, light_and_output, lost_pulses, post, pulses
 
 COLUMNS = ["time", "v(out)", "light"]
 
 
 def figures(columns, vdd):
-    time = columns["time"]
-    light = columns["light"]
-    peak = np.max(light)
-    if not peak > 0:
-        raise MeasureError("no light in the record")
-    light_level = light / peak
-    out_level = columns["v(out)"] / vdd
-    light_pulses = pulses(time, light_level, 0.5)
-    if not light_pulses:
-        raise MeasureError("no whole light pulse in the record")
+    time, light_level, out_level, light_pulses = light_and_output(columns, vdd)
     light_start = light_pulses[0].start
     start = light_start + COUNT_AFTER
     counted = [pulse for pulse in light_pulses if pulse.start >= start]

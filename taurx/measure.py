@@ -80,6 +80,19 @@ def pulses(time, value, level):
 
 # CHANNEL FIGURES
 
+def light_and_output(columns, vdd):
+    """Time, light and out as shares of their full scale, and the light's whole pulses."""
+    time = columns["time"]
+    peak = np.max(columns["light"])
+    if not peak > 0:
+        raise MeasureError("no light in the record")
+    light_level = columns["light"] / peak
+    light_pulses = pulses(time, light_level, 0.5)
+    if not light_pulses:
+        raise MeasureError("no whole light pulse in the record")
+    return time, light_level, columns["v(out)"] / vdd, light_pulses
+
+
 def latency(light, output):
     """Median delay from each light pulse edge to the nearest output edge of the same sense."""
     if not light or not output:
