@@ -338,8 +338,8 @@ Cw_rbd rbd vss 1f $ wire estimate
 
 * INTEGRATOR
 * A degenerated pair on the second preamp stage, its outputs at twice its branch currents, gives
-* about 400 uS per volt of swing error at tt (250 uS at ss_hot), so about 6.5e7 /s per volt on the
-* gate's 6 pF. Each output current is steered to the gate while run is high and to a rail otherwise.
+* about 400 uS per volt of swing error at tt (250 uS at ss_hot), so about 1.2e8 /s per volt on the
+* gate. Each output current is steered to the gate while run is high and to a rail otherwise.
 xit1 h1 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
 xit2 h2 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
 xird h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=86 $ 80 kOhm degeneration
@@ -372,7 +372,7 @@ xgc1 gc1 gc1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 xgcl vdd gc2 vg vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sources into the gate below about one Vgs
 Cw_gc1 gc1 vss 1f $ wire estimate
 Cw_gc2 gc2 vss 1f $ wire estimate
-xci1 vg vss sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 $ 6 pF, so the loop inside a long run stays stable behind its 25 ns of lag
+xci1 vg vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF
 * cal pulls the gate to the rail, so the TIA pair sits at minimum gain
 xcal vg calb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kOhm, outruns the integrator
 Cw_vg vg vss 10f $ wire estimate, runs to both TIAs

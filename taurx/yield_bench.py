@@ -108,7 +108,7 @@ def dc_top(text):
         if line.startswith(".ends"):
             # Nets left with only capacitors once the comparators are gone get a DC path.
             lines += [f"rfloat_{net} {net} vss 1g" for net in FLOATING]
-            # Over a pattern the 6 pF integrator holds the gain; the switch holds vg at DC. It is
+            # Over a pattern the 3 pF integrator holds the gain; the switch holds vg at DC. It is
             # a bench element in place of that capacitor: vg is held at its DC value at 10 uA, so a
             # gate that cycles on a pattern (note "AGC loop limit cycle") is not seen.
             lines.append("shold vg vg_hold hold vss hold_switch")
@@ -130,7 +130,7 @@ def channel_body(vdd):
                       "lpd pdl pd 1n",
                       "cpad pd 0 0.25p",
                       # on at the hold pin's vdd at every corner, off at 0; 1 Ohm against the
-                      # integrator's microamps, 1 TOhm against its 6 pF
+                      # integrator's microamps, 1 TOhm against its 3 pF
                       ".model hold_switch sw vt=0.9 vh=0 ron=1 roff=1e12"]
                      + pins + [top, f"xdut vdd 0 pd {PINS} taurx_dc", ".end"])
 
