@@ -311,5 +311,5 @@ agc-loop only (note "Windowed AGC loop, first cut").
      - From maximum gain, runs of eight '1's at 100 uA lost pulses: the loop swung inside each
        run behind about 25 ns of lag
      - blocks function, tia_stability
-     - Integrator capacitor 3 to 6 pF
-     - loops bench, rows runs_of_eight_function and tia_stability_100u_typical
+     - None yet: 6 pF on the gate held the runs but slowed acquisition, failing ripple
+     - loops bench, rows runs_of_eight_function and tia_stability_100u_typical. Open

@@ -50,7 +50,7 @@ The input must be dark from the rising edge of en until cal_done, because both s
 | 1 | threshold code 80 added to the chain code, cal released |
 | 1 | cal_done asserted |
 
-Each trial bit is set on a rising edge of clk, strobed in the low phase and decided at the next rising edge. While cal is high both DACs carry a half-LSB current toward the lower code, so each search ends on the code nearest its null. After release the AGC gate falls to its dark rest, at maximum gain, within 0.07 to 0.24 us of cal_done (channel bench, CI run of 1636df5), so the first pulse is judged from maximum gain whenever the light starts. The channel and acquire rows below hold for light that starts 1.75 us after cal_done. An earlier start is not characterised on the circuits of today: 0.45 us after cal_done gave the same errors and PWD at 10 and 500 uA in the CI run of 7e939f9, before the integrator moved to 6 pF, and 0.25 us after cal_done was not run on the sampled loop.
+Each trial bit is set on a rising edge of clk, strobed in the low phase and decided at the next rising edge. While cal is high both DACs carry a half-LSB current toward the lower code, so each search ends on the code nearest its null. After release the AGC gate falls to its dark rest, at maximum gain, within 0.07 to 0.24 us of cal_done (channel bench, CI run of 1636df5), so the first pulse is judged from maximum gain whenever the light starts. The channel and acquire rows below hold for light that starts 1.75 us after cal_done. With the light 0.45 us after cal_done, the channel bench of the CI run of 7e939f9, on the same circuits, gave the same errors and PWD at 10 and 500 uA; the light 0.25 us after cal_done was not run on the sampled loop.
 
 ## Electrical characteristics
 

@@ -31,9 +31,12 @@ Each was run as `signoff sim signoff/taurx.toml loops` (schematic, drawn core ex
 
 Attempt 1 cuts the lag itself, but a quarter of the gate area doubles the mirror's mismatch, and that current error reaches the swing outside the AGC search (note "AGC loop residual after the search"); it also still cycles at ff_cold. Attempts 2 and 3 lower the loop's rate and keep the integrator's offset and mismatch as they were. At all twelve points of the loops bench, attempt 2 missed tia_stability at ss_cold and 100 uA (16.8%), and attempt 3 held every point: tia_overshoot_pct 1.2 to 13.6%, agc_overshoot_pct 0.002 to 1.9% and 0 errors at 10, 100 and 500 uA at the four corners.
 
-## Fix
-The gate carries 6 pF of MIM (xci1, 54.62 um square) in place of 3 pF. The integrator's rate falls to about 6.5e7 /s per volt of swing error at tt, and its slew by the same factor.
+## Attempt 3 in CI, left out
+The clean-clone CI of 043daf5 (`.ci/run`, the integrator on 6 pF, the dummy photodiode at its four units; exit 2 after 3820 s) met tia_stability, agc_stability, runs_of_eight_function and tia_stability_100u_typical at every point, but failed two rows that held on the 3 pF loop:
+- ripple: 1.028 ns at ss_hot and 10 uA against 1 ns (0.34 to 1.03 ns over the corners; 0.31 to 0.88 ns on 3 pF);
+- model_agreement: -0.557 ns at ss_cold against 0.4 ns.
 
-On the same copy of the tree, the channel and acquire benches (`signoff sim`, all their points) gave 0 errors everywhere. PWD is -0.02 to +0.59 ns at 10 uA, +0.14 to +1.35 ns at 500 uA (+1.35 at ss_hot, against +0.60 ns on the 3 pF loop), +0.16 to +0.53 ns at 50 and 150 uA, and +0.08 to +0.18 ns at 10 uA with tt devices at 1.62 V and 125 C. The price of the lower rate is a slower acquisition: at ss_cold and 10 uA the gate comes within 20 mV of its end about 1.25 us after the first light, so the counted pattern, which starts 1 us after it, begins while the loop is still settling, and the widths spread more. The 500 uA PWD at ss_hot keeps 0.15 ns of its 1.5 ns limit.
+The lower rate makes acquisition slower: with the dummy at 2 pF, at ss_cold and 10 uA the gate came within 20 mV of its end about 1.2 us after the first light (0.65 us at tt), and at 500 uA 0.48 to 1.20 us after it, against 0.32 to 0.76 us on 3 pF. The counted periods of the ripple and channel benches then start while the gain still moves, which the quiet period of the ripple bench and the model's settled TIA do not contain. On that copy the channel's PWD at 500 uA reached +1.35 ns at ss_hot against +0.60 ns. Attempt 3 is therefore left out and the integrator is back on 3 pF; the rows stay in signoff/pending.
 
-With the dummy photodiode back at its four units, the loops bench on the kept tree (signoff sim, all twelve points) gives tia_overshoot_pct 1.1 to 13.6%, agc_overshoot_pct 0.02 to 1.98% and 0 errors, within 0.1 of a percentage point of the figures above at every point. The channel and acquire figures above are from the copy with the dummy at 2 pF; those of the kept tree are in the README and the datasheet, from CI.
+## Still open
+The loop needs a rate low enough for the 25 ns lag inside long runs and an acquisition from maximum gain as fast as the 3 pF loop's. Cutting the lag itself (attempt 1) costs the integrator's matching, which is outside the AGC search; a lower rate near the null with the present slew far from it, or an integrator inside the search, are the next things to try.

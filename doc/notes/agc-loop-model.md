@@ -64,8 +64,8 @@ The transistors follow the model's structure (spice/agc.spice, note "AGC acquisi
 
 - The release is 4 V/us, and 16 V/us while the preamp reads about 20 mV or more of error, which keeps acquisition from waiting on contact.
 - The integrator starts 2.5 ns after each sample, so the preamp's lag does not carry the previous sample into the next one. This is what the model's late depths above Vsw came from.
-- The integrator takes about 400 uS per volt of swing error at tt and 250 uS at ss_hot (a DC run of the channel with the gate forced at 0.93 V and the light swept from 8 to 13 uA, a scratch deck that is not committed), and about 8 uA at most. On the gate's 3.3 pF that was about 1.2e8 and 7.5e7 /s per volt; the gate now has 6 pF of MIM (note "AGC loop on long runs"), about 6.5e7 /s per volt at tt.
+- The integrator takes about 400 uS per volt of swing error at tt and 250 uS at ss_hot (a DC run of the channel with the gate forced at 0.93 V and the light swept from 8 to 13 uA, a scratch deck that is not committed), and about 8 uA at most. On the gate's 3.3 pF that is about 1.2e8 and 7.5e7 /s per volt.
 - The gate rests at a dark clamp near 0.55 to 0.65 V, not at 0.1 V.
 
 ## Long runs
-`runs_case` lights the loop from the dark with runs of eight '1's and eight '0's, as the loops bench does, and returns the bit errors counted from 1 us after the first light and the depth at the centre of every counted '1'. On a law of S = 0.75 at Vsw (16 kOhm up to 0.95 V, a factor e every 0.1 V of gate, the loops bench's slope at tt and 100 uA), with preamp_ns = 9, integrator_ns = 14, run_delay_ns = 2.5, 1.2e8 /s per volt and 4 V/us, the centre depths of the counted '1's spread from 53 to 111 mV: the loop swings inside each run, as the transistors do (note "AGC loop on long runs"). With the rate and the slew times 3.3/4.5 they spread from 64 to 86 mV, and without the two lags (integrator_ns = 0, preamp_ns = 3) from 69 to 76 mV (test_integrator_lag_swings_the_depth_inside_long_runs). These figures are from the model alone. It showed the lag as the cause, and a smaller rate as a cure that keeps the integrator's offset and mismatch; the size of the capacitor was then taken from loops runs on the transistors, because on this law the model did not rank 4.5 and 6 pF as the transistors do.
+`runs_case` lights the loop from the dark with runs of eight '1's and eight '0's, as the loops bench does, and returns the bit errors counted from 1 us after the first light and the depth at the centre of every counted '1'. On a law of S = 0.75 at Vsw (16 kOhm up to 0.95 V, a factor e every 0.1 V of gate, the loops bench's slope at tt and 100 uA), with preamp_ns = 9, integrator_ns = 14, run_delay_ns = 2.5, 1.2e8 /s per volt and 4 V/us, the centre depths of the counted '1's spread from 53 to 111 mV: the loop swings inside each run, as the transistors do (note "AGC loop on long runs"). With the rate and the slew times 3.3/4.5 they spread from 64 to 86 mV, and without the two lags (integrator_ns = 0, preamp_ns = 3) from 69 to 76 mV (test_integrator_lag_swings_the_depth_inside_long_runs). These figures are from the model alone. It showed the lag as the cause, and a smaller rate as a cure that keeps the integrator's offset and mismatch. On the transistors 6 pF held the long runs but slowed acquisition enough to fail two other rows (note "AGC loop on long runs"); on this law the model did not rank 4.5 and 6 pF as the transistors do, and its PRBS-7 records do not show that slowing as a failure.
