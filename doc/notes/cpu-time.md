@@ -113,4 +113,4 @@ The clean-clone `.ci/run` of 1636df5 with these cuts (empty HOME, this machine, 
 The tia_dc run at ff_cold started 70 minutes into the spec group and ended last, 20.8 minutes later, so it set the end of the group. The run is still over the 60-minute limit and well over the 30-minute aim; 6171 s leaves about 17 minutes of the 7200 s that CI allows. The whole-channel benches (yield, threshold, acquire, channel, model, ripple, loops) hold 85% of the run time.
 
 ## The integrator on 6 pF
-The clean-clone CI of 043daf5, with the AGC integrator on 6 pF, took 3820 s of wall time (478 CPU minutes in all, `time` on `.ci/run`) and failed two rows, so that attempt was left out (note "AGC loop on long runs"). Its taurx spec group took 3605 s. With the loop no longer swinging inside the loops bench's long runs and settling without the 3 pF loop's small cycles, the whole-channel transients took fewer steps; the per-bench times of that run were not read.
+The clean-clone CI of 043daf5, with the AGC integrator on 6 pF, took 3820 s of wall time (478 CPU minutes in all, `time` on `.ci/run`) and failed two rows, so that attempt was left out (note "AGC loop on long runs"). Its taurx spec group took 3605 s. The whole-channel transients took fewer CPU minutes than on 3 pF; why was not looked into, and the per-bench times of that run were not read.
