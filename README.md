@@ -37,7 +37,7 @@ All figures below are from the clean-clone CI run of commit 1636df5 on this mach
 | PWD added by 100 mV, 1 MHz ripple | 1 ns | 0.88 ns at ss_hot; 0.31 to 0.54 ns elsewhere | ripple | met |
 | TIA overshoot, loop closed | 15% | 97.7% at ff_cold, 100 uA; missed at 3 of 12 points, all at 100 uA | loops | missed |
 | AGC control overshoot after +-20% steps | 20% | 218.5% at ff_cold, 100 uA; 0.4 to 18.0% at the other 11 points | loops | missed at ff_cold, 100 uA |
-| bit errors at 100 uA, runs of eight '1's and eight '0's, counted from 1 us after the first light to the end of the record, light from the dark operating point at maximum gain with the zero-trim codes held | 0 | 16 at tt, 2 at ff_cold, 0 at ss_cold and ss_hot (signoff sim on c11f9a2, dummy photodiode at two units) | loops | missed |
+| bit errors at 100 uA, runs of eight '1's and eight '0's, counted from 1 us after the first light to the end of the record, light from the dark operating point at maximum gain with the zero-trim codes held | 0 | 16 at tt, 0 at ss_cold, ss_hot and ff_cold (loops, clean-clone CI run of d992e60) | loops | missed |
 | dummy photodiode capacitance to vdd, tt (project row) | 1.95 to 2.05 pF | 4.05 pF (signoff sim of 74bdf98) | dummy | missed |
 | 1 MHz supply transfer to tia_out - dum_out, dark (project row) | 70 mV/V | 123 to 281 mV/V (signoff sim of 74bdf98) | dummy | missed |
 | bias settled after the supply ramp | 0.5 us | 0.17 us | startup | met |

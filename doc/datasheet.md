@@ -74,7 +74,7 @@ All figures are from the clean-clone CI run of 1636df5 (`.ci/run`, signoff run o
 | model PWD less the transistors' | 10 uA, every corner | -0.15 to +0.03 ns | within 0.4 ns | yes |
 | TIA overshoot, loop closed | 10, 100, 500 uA | 1.4 to 97.7% | 15% | no |
 | AGC control overshoot | +-20% steps | 0.4 to 18.0%, 218.5% at ff_cold 100 uA | 20% | no |
-| bit errors, runs of eight '1's and eight '0's (loops bench's light, 20% steps included) | 100 uA, every corner; counted from 1 us after the first light to the end of the record, light from the dark operating point at maximum gain with the zero-trim codes held | 16 at tt, 2 at ff_cold, 0 at ss_cold and ss_hot (signoff sim on c11f9a2, dummy photodiode at two units) | 0 | no |
+| bit errors, runs of eight '1's and eight '0's (loops bench's light, 20% steps included) | 100 uA, every corner; counted from 1 us after the first light to the end of the record, light from the dark operating point at maximum gain with the zero-trim codes held | 16 at tt, 0 at ss_cold, ss_hot and ff_cold (loops, clean-clone CI run of d992e60) | 0 | no |
 | dummy photodiode capacitance to vdd (project row) | tt | 4.05 pF (signoff sim of 74bdf98) | 1.95 to 2.05 pF | no |
 | supply to tia_out - dum_out, 1 MHz, dark (project row) | every corner | 123 to 281 mV/V (signoff sim of 74bdf98) | 70 mV/V | no |
 | bias settled after the supply ramp | 100 ns and 100 us ramps | 0.17 us | 0.5 us | yes |
@@ -128,7 +128,7 @@ The error model (taurx/model.py) gives the pulse-width distortion at 10 uA from 
 Every unmet row is listed with its figure and reason in signoff/pending, and the reasons and attempts are in the design notes. In short:
 
 - The regulated swing at 500 uA stands 5.1 to 14.7% above its own Vsw, so the AGC never counts as settled within 5%.
-- At 100 uA, inside runs of eight '1's, the AGC loop swings on a cycle near 95 ns behind about 25 ns of lag in its path: the loops bench, lit with runs of eight '1's and eight '0's from maximum gain, loses bits at tt and ff_cold (16 and 2 errors in a signoff sim on the tree of c11f9a2, whose dummy photodiode had two units), the AGC control overshoot is 218.5% at ff_cold and the TIA overshoot misses 15% at tt, ss_cold and ff_cold (note "AGC loop on long runs").
+- At 100 uA, inside runs of eight '1's, the AGC loop swings on a cycle near 95 ns behind about 25 ns of lag in its path: the loops bench, lit with runs of eight '1's and eight '0's from maximum gain, loses 16 bits at tt (loops, clean-clone CI run of d992e60), the AGC control overshoot is 218.5% at ff_cold and the TIA overshoot misses 15% at tt, ss_cold and ff_cold (note "AGC loop on long runs").
 - The dummy photodiode carries 4.05 pF against the photodiode's 2 pF, so 1 MHz supply ripple reaches tia_out - dum_out at 123 to 281 mV/V against the project's 70; sizing it to 2 pF moved the calibrated threshold and was left out (note "Dummy photodiode capacitance").
 - The calibrated threshold misses 1 mV on 2 of the 20 samples at ss_cold, and the 100-sample DC yield is 77 against 98, its mean +0.49 mV mostly the regulated swing above Vsw after the AGC search.
 - The limiter bandwidth on the extracted netlist is 164 MHz at ss_hot against 250.
