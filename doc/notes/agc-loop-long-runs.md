@@ -10,7 +10,7 @@ The loops bench lights the channel with eight '1's and eight '0's at 80 Mbit/s f
 | ss_hot | 0 | 4.2 | 7.1 |
 | ff_cold | 2 | 93.9 | 219.5 |
 
-PRBS-7, whose longest run is seven bits, gives 0 errors at the same corners from the same start.
+PRBS-7, whose longest run is seven bits, gives 0 errors at the same corners from the same start. With the dummy photodiode at its four units (the tree kept), the loops bench of the clean-clone CI run of d992e60 gives 16 errors at tt and 0 at the other three corners, and tia_overshoot_pct 77.6% at tt, 31.4% at ss_cold and 97.7% at ff_cold at 100 uA.
 
 ## Cause
 A copy of the tt run with the loop's nets saved (not committed) shows:
