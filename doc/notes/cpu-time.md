@@ -114,3 +114,5 @@ The tia_dc run at ff_cold started 70 minutes into the spec group and ended last,
 
 ## The integrator on 6 pF
 The clean-clone CI of 043daf5, with the AGC integrator on 6 pF, took 3820 s of wall time (478 CPU minutes in all, `time` on `.ci/run`) and failed two rows, so that attempt was left out (note "AGC loop on long runs"). Its taurx spec group took 3605 s. The whole-channel transients took fewer CPU minutes than on 3 pF; why was not looked into, and the per-bench times of that run were not read.
+
+The clean-clone CI of d992e60 (the circuits of 1636df5 with the dummy bench and the loops count added; `.ci/run`, empty HOME, 8 cores) took 4870 s of wall time and 558 CPU minutes, with exit 0; its taurx spec group took 4271 s. That is still over the 60-minute limit.
