@@ -180,7 +180,7 @@ def test_integrator_lag_swings_the_depth_inside_long_runs():
     # 100 uA over runs of eight from the dark, on a law of S = 0.75 at Vsw (the loops bench's slope at
     # tt). With the preamp's 9 ns and the output mirror's 14 ns the depth at the centre of each '1'
     # swings widely; the integrator on 4.5 pF in place of 3.3 pF (rate and slew times 3.3/4.5) keeps it
-    # within a third of that, and without the lags it stays within a few mV.
+    # under half of that, and without the lags it stays within a few mV.
     law = loop_model.exponential_law(16.0, 0.95, 0.1, range_mv=550.0)
     built = loop_model.Loop(gate_rest_v=0.6, k_per_s=1.2e8, preamp_ns=9, integrator_ns=14, run_delay_ns=2.5,
                  slew_up_v_per_us=4, slew_down_v_per_us=4)

@@ -68,4 +68,4 @@ The transistors follow the model's structure (spice/agc.spice, note "AGC acquisi
 - The gate rests at a dark clamp near 0.55 to 0.65 V, not at 0.1 V.
 
 ## Long runs
-`runs_case` lights the loop from the dark with runs of eight '1's and eight '0's, as the loops bench does, and returns the bit errors counted from 1 us after the first light and the depth at the centre of every counted '1'. On a law of S = 0.75 at Vsw (16 kOhm up to 0.95 V, a factor e every 0.1 V of gate, the loops bench's slope at tt and 100 uA), with preamp_ns = 9, integrator_ns = 14, run_delay_ns = 2.5, 1.2e8 /s per volt and 4 V/us, the centre depths of the counted '1's spread from 53 to 111 mV: the loop swings inside each run, as the transistors do (note "AGC loop on long runs"). With the rate and the slew times 3.3/4.5 they spread from 64 to 86 mV, and without the two lags (integrator_ns = 0, preamp_ns = 3) from 69 to 76 mV (test_integrator_lag_swings_the_depth_inside_long_runs). These figures are from the model alone. It showed the lag as the cause, and a smaller rate as a cure that keeps the integrator's offset and mismatch. On the transistors 6 pF held the long runs but slowed acquisition enough to fail two other rows (note "AGC loop on long runs"); on this law the model did not rank 4.5 and 6 pF as the transistors do, and its PRBS-7 records do not show that slowing as a failure.
+`runs_case` lights the loop from the dark with runs of eight '1's and eight '0's, as the loops bench does, and returns the bit errors counted from 1 us after the first light and the depth at the centre of every counted '1'. On a law of S = 0.75 at Vsw (16 kOhm up to 0.95 V, a factor e every 0.1 V of gate, the loops bench's slope at tt and 100 uA), with preamp_ns = 9, integrator_ns = 14, run_delay_ns = 2.5, 1.2e8 /s per volt and 4 V/us, the centre depths of the counted '1's spread from 53 to 111 mV: the loop swings inside each run, as the transistors do (note "AGC loop on long runs"). With the rate and the slew times 3.3/4.5 they spread from 64 to 86 mV, and without the two lags (integrator_ns = 0, preamp_ns = 3) from 69 to 76 mV (test_integrator_lag_swings_the_depth_inside_long_runs). These figures are from the model alone. It showed the lag as the cause, and a smaller rate as a cure that keeps the integrator's offset and mismatch. On the transistors 6 pF held the long runs but slowed acquisition enough to fail two other rows (note "AGC loop on long runs"); on this law the model did not rank 4.5 and 6 pF as the transistors do, and in scratch runs of the model (not committed) its PRBS-7 records did not show that slowing as a failure.
