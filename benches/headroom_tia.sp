@@ -15,7 +15,7 @@ cpad pd 0 0.25p
 * Devices that must stay saturated. At dark the preamp and integrator are driven to a rail by
 * design, so they are checked in the 500 uA case only, where the loop holds the gate mid-range.
 set always = ( m.xdut.xtia_t.xin.msky130_fd_pr__nfet_01v8_lvt m.xdut.xtia_t.xld.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_t.xfo.msky130_fd_pr__nfet_01v8_lvt m.xdut.xtia_t.xsk.msky130_fd_pr__nfet_01v8 m.xdut.xtia_t.xinr.msky130_fd_pr__nfet_01v8_lvt m.xdut.xtia_t.xldr.msky130_fd_pr__pfet_01v8_lvt m.xdut.xtia_t.xfor.msky130_fd_pr__nfet_01v8_lvt m.xdut.xtia_t.xskr.msky130_fd_pr__nfet_01v8 m.xdut.xagc.xdtt.msky130_fd_pr__pfet_01v8 m.xdut.xagc.xdta.msky130_fd_pr__pfet_01v8_lvt m.xdut.xagc.xdtb.msky130_fd_pr__pfet_01v8_lvt m.xdut.xagc.xddt.msky130_fd_pr__pfet_01v8 m.xdut.xagc.xdda.msky130_fd_pr__pfet_01v8_lvt m.xdut.xagc.xddb.msky130_fd_pr__pfet_01v8_lvt m.xdut.xagc.xpt.msky130_fd_pr__pfet_01v8 m.xdut.xagc.xq2t.msky130_fd_pr__pfet_01v8 m.xdut.xagc.xtm6.msky130_fd_pr__nfet_01v8 m.xdut.xagc.xtp.msky130_fd_pr__pfet_01v8 m.xdut.xagc.xlsa.msky130_fd_pr__nfet_01v8 m.xdut.xagc.xlsb.msky130_fd_pr__nfet_01v8 )
-set lit = ( m.xdut.xagc.xpa.msky130_fd_pr__pfet_01v8_lvt m.xdut.xagc.xpb.msky130_fd_pr__pfet_01v8_lvt m.xdut.xagc.xq2a.msky130_fd_pr__pfet_01v8_lvt m.xdut.xagc.xq2b.msky130_fd_pr__pfet_01v8_lvt m.xdut.xagc.xit1.msky130_fd_pr__pfet_01v8 m.xdut.xagc.xit2.msky130_fd_pr__pfet_01v8 m.xdut.xagc.xi1.msky130_fd_pr__pfet_01v8_lvt m.xdut.xagc.xi2.msky130_fd_pr__pfet_01v8_lvt m.xdut.xagc.xio1.msky130_fd_pr__pfet_01v8 m.xdut.xagc.xio2.msky130_fd_pr__nfet_01v8 m.xdut.xagc.xcsa.msky130_fd_pr__pfet_01v8_lvt m.xdut.xagc.xcsb.msky130_fd_pr__pfet_01v8_lvt )
+set lit = ( m.xdut.xagc.xpa.msky130_fd_pr__pfet_01v8_lvt m.xdut.xagc.xpb.msky130_fd_pr__pfet_01v8_lvt m.xdut.xagc.xq2a.msky130_fd_pr__pfet_01v8_lvt m.xdut.xagc.xq2b.msky130_fd_pr__pfet_01v8_lvt m.xdut.xagc.xit1.msky130_fd_pr__pfet_01v8 m.xdut.xagc.xit2.msky130_fd_pr__pfet_01v8 m.xdut.xagc.xi1.msky130_fd_pr__pfet_01v8_lvt m.xdut.xagc.xi2.msky130_fd_pr__pfet_01v8_lvt m.xdut.xagc.xio1a.msky130_fd_pr__pfet_01v8 m.xdut.xagc.xio1b.msky130_fd_pr__pfet_01v8 m.xdut.xagc.xio2a.msky130_fd_pr__nfet_01v8 m.xdut.xagc.xio2b.msky130_fd_pr__nfet_01v8 m.xdut.xagc.xcsa.msky130_fd_pr__pfet_01v8_lvt m.xdut.xagc.xcsb.msky130_fd_pr__pfet_01v8_lvt )
 let margin = 10
 let margin_dark = 10
 let margin_light = 10

@@ -339,7 +339,9 @@ Cw_rbd rbd vss 1f $ wire estimate
 * INTEGRATOR
 * A degenerated pair on the second preamp stage, its outputs at twice its branch currents, gives
 * about 400 uS per volt of swing error at tt (250 uS at ss_hot), so about 1.2e8 /s per volt on the
-* gate. Each output current is steered to the gate while run is high and to a rail otherwise.
+* gate. Each output is two equal halves, each steered to the gate while its run signal is high and
+* to a rail otherwise: half a on run, half b on runn, which is run outside the wide-device range
+* (RATE SCHEDULE), so there the rate and slew are halved.
 xit1 h1 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
 xit2 h2 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
 xird h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=86 $ 80 kOhm degeneration
@@ -347,21 +349,57 @@ xi1 d1 pa_p h1 h1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 xi2 d2 pa_n h2 h2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xi1
 xid1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 4, the mirrors' drain voltages differ by up to 0.8 V
 xim1 u1 d1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror
-xiu1 u1 u1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4 ad=9.28 as=13.92 pd=68.64 ps=103.0 $ wide for 0.13 V of overdrive, see xio1
-xio1 o1 u1 vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=2 nf=8 ad=18.56 as=23.2 pd=137.28 ps=171.6 $ 2x, sources into vg while pa_p is low, saturated up to a gate of 1.4 V at 1.62 V
+xiu1 u1 u1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4 ad=9.28 as=13.92 pd=68.64 ps=103.0 $ wide for 0.13 V of overdrive, see xio1a
+xio1a o1a u1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4 ad=9.28 as=13.92 pd=68.64 ps=103.0 $ 1x, sources into vg while pa_p is low, saturated up to a gate of 1.4 V at 1.62 V
+xio1b o1b u1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4 ad=9.28 as=13.92 pd=68.64 ps=103.0 $ matched to xio1a
 xid2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 4, the mirrors' drain voltages differ by up to 0.8 V
-xio2 o2 d2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ 2x, sinks from vg while pa_p is high
-xs1a vg runb o1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steer to the gate
-xs1b vss run o1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steer to the rail
-xs2a vg run o2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ steer to the gate
-xs2b vdd runb o2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ steer to the rail
+xio2a o2a d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1x, sinks from vg while pa_p is high
+xio2b o2b d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xio2a
+xs1a vg runb o1a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steer to the gate
+xs1b vss run o1a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steer to the rail
+xs1c vg runnb o1b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steer to the gate
+xs1d vss runn o1b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steer to the rail
+xs2a vg run o2a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ steer to the gate
+xs2b vdd runb o2a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ steer to the rail
+xs2c vg runn o2b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ steer to the gate
+xs2d vdd runnb o2b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ steer to the rail
+
+* RATE SCHEDULE
+* The swing's slope on the gate is 0.1 to 0.4 mV per mV at 10 uA but 0.8 to 1.6 at 100 uA, so a
+* rate that settles 10 uA soon enough made the loop swing inside long runs at 100 uA behind the
+* 25 ns lag of the preamp and the output mirror. The slope steepens where the TIA's wide device and
+* its load shunt start, and the shunt's drive xq (in the TIA) starts with them. xwq copies xq at a
+* quarter of its width on four times its source resistor, referred to the dummy's output as xq is,
+* and trips its 0.5 uA pull-up at a gate of 1.06 V at tt, 1.18 V at ss_cold, 0.98 V at ss_hot and
+* 1.11 V at ff_cold (the copy alone at DC, the dummy's output at its dark level): 45 mV or more
+* above the 10 uA gate and 39 mV or more below the 100 uA gate at each corner. wide then takes
+* half b off the gate.
+xwq wq vg wqs wqs sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xq, a quarter
+xwqr wqs dum vss sky130_fd_pr__res_high_po w=0.5 l=47 $ 32 kOhm, four times xq's source resistor
+xwqp wq pbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ about 0.5 uA pull-up
+xwi1 wide wq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xwi2 wide wq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+xrn1 runn runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR of runb and wide
+xrn2 runn wide vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR of runb and wide
+xrn3 rnn runb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ NOR of runb and wide
+xrn4 runn wide rnn vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ NOR of runb and wide
+xrn5 runnb runn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xrn6 runnb runn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+Cw_wq wq vss 1f $ wire estimate
+Cw_wqs wqs vss 1f $ wire estimate
+Cw_wide wide vss 1f $ wire estimate
+Cw_rnn rnn vss 0.5f $ wire estimate
+Cw_runn runn vss 2f $ wire estimate
+Cw_runnb runnb vss 2f $ wire estimate
 Cw_h1 h1 vss 2f $ wire estimate
 Cw_h2 h2 vss 2f $ wire estimate
 Cw_d1 d1 vss 2f $ wire estimate
 Cw_d2 d2 vss 2f $ wire estimate
 Cw_u1 u1 vss 2f $ wire estimate
-Cw_o1 o1 vss 1f $ wire estimate
-Cw_o2 o2 vss 1f $ wire estimate
+Cw_o1a o1a vss 1f $ wire estimate
+Cw_o1b o1b vss 1f $ wire estimate
+Cw_o2a o2a vss 1f $ wire estimate
+Cw_o2b o2b vss 1f $ wire estimate
 * DARK CLAMP
 * In the dark the integrator sinks its full current from the gate. The clamp holds the gate one
 * Vgs above ground, just below the onset of the AGC devices, so acquisition starts there and not

@@ -98,6 +98,16 @@ def exponential_law(rt_max_kohm, gate_on_v, slope_v, levels_ua=(10.0, 100.0, 500
     return GainLaw(tuple(levels_ua), tuple(gates), tuple(tuple(np.minimum(level * rt, top)) for level in levels_ua))
 
 
+def kneed_law(rt_max_kohm, gate_on_v, slope_v, knee_v, steep_slope_v, levels_ua=(10.0, 100.0, 500.0), range_mv=None):
+    """As exponential_law, but falling by e every steep_slope_v of gate above knee_v: the TIA's wide
+    device and load shunt start there, so the swing's slope on the gate is steeper above it."""
+    gates = np.linspace(0.0, 1.8, 181)
+    above_on = np.maximum(np.minimum(gates, knee_v) - gate_on_v, 0.0)
+    rt = rt_max_kohm * np.exp(-above_on / slope_v - np.maximum(gates - knee_v, 0.0) / steep_slope_v)
+    top = math.inf if range_mv is None else range_mv
+    return GainLaw(tuple(levels_ua), tuple(gates), tuple(tuple(np.minimum(level * rt, top)) for level in levels_ua))
+
+
 # LOOP PARAMETERS
 
 @dataclass(frozen=True)
@@ -121,6 +131,8 @@ class Loop:
     timer_us: float = 1.0
     integrator_ns: float = 0.0              # lag of the integrator's output current, its output mirror
     run_delay_ns: float = 0.0               # sample to the integrator's start
+    wide_gate_v: float = math.inf           # gate above which the rate schedule takes half b off
+    wide_share: float = 1.0                 # share of rate and slew left above wide_gate_v
     gate_by_contact: bool = True
     release_outside_window: bool = False
     free_running: bool = False              # first cut: no window, no sampling, droop always on
@@ -137,6 +149,8 @@ class Loop:
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise ModelError(f"{name} must be finite and not negative, not {value}")
+        if not 0 < self.wide_share <= 1:
+            raise ModelError(f"wide_share must lie in (0, 1], not {self.wide_share}")
         if self.threshold_mv is not None and not (math.isfinite(self.threshold_mv) and self.threshold_mv > 0):
             raise ModelError(f"threshold_mv must be positive and finite, not {self.threshold_mv}")
         if not self.gate_rest_v < self.gate_top_v:
@@ -241,12 +255,14 @@ def simulate(law, loop, time_ns, light_ua, gate_v=None, held_mv=0.0, dark=None):
 
         # INTEGRATOR
         # The output current follows the error through the mirror's lag at all times, and reaches
-        # the gate from run_delay after the sample starts until it ends.
+        # the gate from run_delay after the sample starts until it ends; above wide_gate_v only
+        # half a of the output reaches it.
         sample_for = sample_for + 1 if sample else 0
         error = (output - loop.vsw_mv) * 1e-3 - (g - reference) / loop.dc_gain
         rate += (min(max(loop.k_per_s * error * dt * 1e-9, -up), down) - rate) * mirror
         if sample_for > run_delay:
-            g = min(max(g + rate, loop.gate_rest_v), loop.gate_top_v)
+            share = loop.wide_share if g > loop.wide_gate_v else 1.0
+            g = min(max(g + share * rate, loop.gate_rest_v), loop.gate_top_v)
 
         trace["depth"][n], trace["held"][n], trace["preamp"][n], trace["gate"][n] = d, h, output, g
         trace["decision"][n], trace["window"][n], trace["sample"][n] = decided, window, sample

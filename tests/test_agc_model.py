@@ -195,6 +195,45 @@ def test_integrator_lag_swings_the_depth_inside_long_runs():
     assert spread["no lag"] < 10
 
 
+def test_rate_schedule_calms_long_runs_and_keeps_the_low_level_settling():
+    # A law whose slope on the gate is 0.19 below its knee (10 uA settles there) and 0.94 above it
+    # (100 and 500 uA). Taking half the integrator's output off the gate above the knee keeps the
+    # depth inside runs of eight at 100 uA as narrow as a rate halved everywhere does, while PRBS-7 at
+    # 10 uA settles as fast as with the full rate; the rate halved everywhere settles 10 uA later.
+    law = loop_model.kneed_law(16.0, 0.6, 0.4, 0.95, 0.08, range_mv=550.0)
+    assert law.slope(10.0, 75.0) < 0.25 and law.slope(100.0, 75.0) > 0.9
+    assert law.settled_gate(10.0, 75.0) < 0.95 < law.settled_gate(100.0, 75.0)
+    built = loop_model.Loop(gate_rest_v=0.6, k_per_s=1.2e8, preamp_ns=9, integrator_ns=14, run_delay_ns=2.5,
+                            slew_up_v_per_us=4, slew_down_v_per_us=4)
+    scheduled = replace(built, wide_gate_v=0.95, wide_share=0.5)
+    halved = replace(built, k_per_s=built.k_per_s / 2, slew_up_v_per_us=2, slew_down_v_per_us=2)
+
+    def spread(loop):
+        low, high = loop_model.runs_case(law, loop, 100.0)["depth_mv"]
+        return high - low
+
+    def settle_10u(loop):
+        worst = 0.0
+        for phase in (0, 4, 8, 12):
+            case = loop_model.prbs_case(law, loop, 10.0, phase)
+            gate, time_ns = case["trace"]["gate"], case["time_ns"]
+            away = np.nonzero(np.abs(gate - np.mean(gate[time_ns > time_ns[-1] - 300])) > 0.02)[0]
+            worst = max(worst, time_ns[away[-1]] if len(away) else 0.0)
+        return worst
+
+    assert spread(scheduled) < 0.6 * spread(built)
+    assert spread(scheduled) < 1.2 * spread(halved)
+    assert settle_10u(scheduled) == pytest.approx(settle_10u(built), abs=20.0)
+    assert settle_10u(halved) > settle_10u(scheduled) + 100.0
+
+
+def test_wide_share_must_be_a_share():
+    with pytest.raises(ModelError):
+        loop_model.Loop(wide_share=0.0)
+    with pytest.raises(ModelError):
+        loop_model.Loop(wide_share=1.5)
+
+
 def test_runs_case_needs_a_counted_one():
     law = loop_model.exponential_law(16.0, 0.95, 0.1, range_mv=550.0)
     with pytest.raises(ModelError):
