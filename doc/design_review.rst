@@ -302,14 +302,13 @@ agc-loop only (note "Windowed AGC loop, first cut").
        0 errors at the 36 points of the nine other crossings (signoff sim, note "AGC acquisition
        from maximum gain")
    * - D7
-     - Dummy MIM 4.05 pF against the photodiode's 2 pF: 1 MHz supply ripple reached
-       tia_out - dum_out at 123 to 281 mV/V
+     - Dummy MIM 4.05 pF, photodiode 2 pF: supply ripple reached tia_out - dum_out at 123 to
+       281 mV/V
      - adds ripple PWD
-     - None yet: two units (2.00 pF) moved the calibrated threshold
-     - dummy bench, rows dummy_capacitance and dummy_supply_transfer. Open
+     - Four 0.50 pF units (2.00 pF)
+     - dummy bench, rows dummy_capacitance and dummy_supply_transfer: met (CI run of 7e0106c)
    * - D8
-     - From maximum gain, runs of eight '1's at 100 uA lost pulses: the loop swung inside each
-       run behind about 25 ns of lag
+     - Runs of eight '1's at 100 uA lost pulses: the loop swung inside runs behind 25 ns of lag
      - blocks function, tia_stability
-     - None yet: 6 pF on the gate held the runs but slowed acquisition, failing ripple
-     - loops bench, rows runs_of_eight_function and tia_stability_100u_typical. Open
+     - Integrator rate halved in the wide-device range
+     - loops bench, row runs_of_eight_function: met (CI run of 7e0106c)

@@ -1,6 +1,6 @@
 # taurx datasheet
 
-taurx is the optical input channel of an isolated gate driver on SKY130. It takes 10 to 500 uA of peak photocurrent at 80 Mbit/s from a 2 pF photodiode whose cathode sits at vdd, and gives a CMOS data edge on `out`. A shunt-feedback TIA holds its output swing near Vsw over the whole input range with automatic gain control: a MOS device across the poly feedback resistor, driven by an active minimum detector and a slow OTA integrator. The integrator acts only on samples of the detector holds, taken inside a window that each decision opens while the detector is in contact with its input, and after about 1 us without a decision the loop runs free, so in the dark the gain rests at its maximum. A matched dummy TIA with a MIM capacitor equal to the photodiode gives the pseudo-differential reference. A five-stage limiter with a trim DAC on its input, a differential-to-CMOS converter and two StrongARM comparators complete the channel. At every enable a calibration FSM nulls the AGC and chain offsets by two SAR searches at dark and then moves the threshold to half the regulated swing.
+taurx is the optical input channel of an isolated gate driver on SKY130. It takes 10 to 500 uA of peak photocurrent at 80 Mbit/s from a 2 pF photodiode whose cathode sits at vdd, and gives a CMOS data edge on `out`. A shunt-feedback TIA holds its output swing near Vsw over the whole input range with automatic gain control: a MOS device across the poly feedback resistor, driven by an active minimum detector and a slow OTA integrator. The integrator acts only on samples of the detector holds, taken inside a window that each decision opens while the detector is in contact with its input, and after about 1 us without a decision the loop runs free, so in the dark the gain rests at its maximum. Half of the integrator's output leaves the gate once the gate enters the range of the TIA's wide AGC device, where the swing's slope on the gate is steepest, so the loop keeps calm inside long runs at high light and keeps its full rate at 10 uA. A matched dummy TIA with a MIM capacitor equal to the photodiode gives the pseudo-differential reference. A five-stage limiter with a trim DAC on its input, a differential-to-CMOS converter and two StrongARM comparators complete the channel. At every enable a calibration FSM nulls the AGC and chain offsets by two SAR searches at dark and then moves the threshold to half the regulated swing.
 
 ```
             vdd                          trim[7:0]
@@ -50,33 +50,33 @@ The input must be dark from the rising edge of en until cal_done, because both s
 | 1 | threshold code 80 added to the chain code, cal released |
 | 1 | cal_done asserted |
 
-Each trial bit is set on a rising edge of clk, strobed in the low phase and decided at the next rising edge. While cal is high both DACs carry a half-LSB current toward the lower code, so each search ends on the code nearest its null. After release the AGC gate falls to its dark rest, at maximum gain, within 0.07 to 0.24 us of cal_done (channel bench, CI run of 1636df5), so the first pulse is judged from maximum gain whenever the light starts. The channel and acquire rows below hold for light that starts 1.75 us after cal_done. With the light 0.45 us after cal_done, the channel bench of the CI run of 7e939f9, on the same circuits, gave the same errors and PWD at 10 and 500 uA; the light 0.25 us after cal_done was not run on the sampled loop.
+Each trial bit is set on a rising edge of clk, strobed in the low phase and decided at the next rising edge. While cal is high both DACs carry a half-LSB current toward the lower code, so each search ends on the code nearest its null. After release the AGC gate falls from the rail to within 20 mV of its dark rest, at maximum gain, 0.17 to 0.42 us after cal_done (channel bench, clean-clone CI run of 7e0106c); it crosses the wide-device range at half the integrator's rate. The channel and acquire rows below hold for light that starts 1.75 us after cal_done. Earlier light was not run with the rate schedule; before it, with the light 0.45 us after cal_done, the channel bench of the CI run of 7e939f9 gave the same errors and PWD at 10 and 500 uA as with 1.75 us.
 
 ## Electrical characteristics
 
-All figures are from the clean-clone CI run of 1636df5 (`.ci/run`, signoff run on every configuration), except where a row names another run. Every channel-level bench simulated the limiter, trim DAC and StrongARM from their extracted layouts (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads, in ngspice. Rows marked model come from the error model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). The whole table, one column a corner, is in the characterisation table (doc/characterisation.md), generated from the values of the same run. The calibration logic's and the drawn core's figures below are from the run of 9468b85.
+All figures are from the clean-clone CI run of 7e0106c (`.ci/run`, signoff run on every configuration), except where a row names another run. Every channel-level bench simulated the limiter, trim DAC and StrongARM from their extracted layouts (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads, in ngspice. Rows marked model come from the error model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). The whole table, one column a corner, is in the characterisation table (doc/characterisation.md), generated from the values of the same run. The calibration logic's and the drawn core's figures below are from the run of 9468b85.
 
 | parameter | condition | figure | limit | met |
 |---|---|---|---|---|
 | bit errors, PRBS-7 | 10 and 500 uA, every corner; one pattern counted from 1 us after the first light, light 1.75 us after cal_done (from maximum gain) | 0 | 0 | yes |
-| pulse-width distortion | 10 uA, every corner, counted and started as above | -0.05 to +0.14 ns | within 1.5 ns | yes |
-| pulse-width distortion | 500 uA, every corner, counted and started as above | +0.09 to +0.60 ns | within 1.5 ns | yes |
+| pulse-width distortion | 10 uA, every corner, counted and started as above | +0.03 to +0.16 ns | within 1.5 ns | yes |
+| pulse-width distortion | 500 uA, every corner, counted and started as above | +0.14 to +0.82 ns | within 1.5 ns | yes |
 | bit errors, PRBS-7 | 50 and 150 uA, every corner, counted and started as above | 0 | 0 | yes |
-| bit errors and PWD | 10 uA, typical devices, 1.62 V, 125 C, counted and started as above | 0, +0.04 to +0.19 ns | 0, within 1.5 ns | yes |
-| AGC settled within 5% of Vsw | 500 uA | not settled: the swing stands 5.1 to 14.7% above its own Vsw | 1 us | no |
+| bit errors and PWD | 10 uA, typical devices, 1.62 V, 125 C, counted and started as above | 0, +0.16 to +0.26 ns | 0, within 1.5 ns | yes |
+| AGC settled within 5% of Vsw | 500 uA | not settled: the mean depth stands 4.6 to 14.0% above its own Vsw, and pulses outside 5% go on to the end of the record | 1 us | no |
 | calibration time after en | every corner | 2.55 us | 3 us | yes |
-| supply current | tt, 10 and 500 uA | 5.18 to 5.44 mA | 8 mA | yes |
-| threshold error after calibration | ss_cold, 20 samples | -1.14 to +0.89 mV over 19 samples, 2 outside 1 mV; one sample printed no figure, its '1' level moving 1.05 mV over its last 200 ns | within 1 mV | no |
-| threshold error before trim | ss_cold, 20 samples | -9.10 to +10.07 mV | reported | |
-| threshold yield (model searches at DC) | ss_cold, 100 samples | 77 within 1 mV; one sample found no operating point | 98 | no |
-| input noise, 1 kHz to 200 MHz (.noise estimate) | every corner | 0.055 to 0.061 uA rms | 0.15 (stretch 0.08) | yes |
-| PWD added by 100 mV, 1 MHz ripple | 10 uA | 0.31 to 0.88 ns | 1 ns | yes |
-| model PWD less the transistors' | 10 uA, every corner | -0.15 to +0.03 ns | within 0.4 ns | yes |
-| TIA overshoot, loop closed | 10, 100, 500 uA | 1.4 to 97.7% | 15% | no |
-| AGC control overshoot | +-20% steps | 0.4 to 18.0%, 218.5% at ff_cold 100 uA | 20% | no |
-| bit errors, runs of eight '1's and eight '0's (loops bench's light, 20% steps included) | 100 uA, every corner; counted from 1 us after the first light to the end of the record, light from the dark operating point at maximum gain with the zero-trim codes held | 16 at tt, 0 at ss_cold, ss_hot and ff_cold (loops, clean-clone CI run of d992e60) | 0 | no |
-| dummy photodiode capacitance to vdd (project row) | tt | 4.05 pF (signoff sim of 74bdf98) | 1.95 to 2.05 pF | no |
-| supply to tia_out - dum_out, 1 MHz, dark (project row) | every corner | 123 to 281 mV/V (signoff sim of 74bdf98) | 70 mV/V | no |
+| supply current | tt, 10 and 500 uA | 5.19 to 5.44 mA | 8 mA | yes |
+| threshold error after calibration | ss_cold, 20 samples | -1.56 to +1.29 mV over 19 samples, 5 outside 1 mV; one sample printed no figure, its '1' level moving 0.93 mV over its last 200 ns | within 1 mV | no |
+| threshold error before trim | ss_cold, 20 samples | -8.40 to +9.33 mV | reported | |
+| threshold yield (model searches at DC) | ss_cold, 100 samples | 76 within 1 mV, -1.38 to +2.12 mV | 98 | no |
+| input noise, 1 kHz to 200 MHz (.noise estimate) | every corner | 0.046 to 0.051 uA rms | 0.15 (stretch 0.08) | yes |
+| PWD added by 100 mV, 1 MHz ripple | 10 uA | 0.04 to 0.18 ns | 1 ns | yes |
+| model PWD less the transistors' | 10 uA, every corner | -0.20 to +0.02 ns | within 0.4 ns | yes |
+| TIA overshoot, loop closed | 10, 100, 500 uA | 0.9 to 13.4%, 17.8% at ss_cold 100 uA | 15% | no |
+| AGC control overshoot | +-20% steps | 0.007 to 2.5% | 20% | yes |
+| bit errors, runs of eight '1's and eight '0's (loops bench's light, 20% steps included) | 100 uA, every corner; counted from 1 us after the first light to the end of the record, light from the dark operating point at maximum gain with the zero-trim codes held | 0 | 0 | yes |
+| dummy photodiode capacitance to vdd (project row) | tt | 2.00 pF | 1.95 to 2.05 pF | yes |
+| supply to tia_out - dum_out, 1 MHz, dark (project row) | every corner | 0.07 to 28.0 mV/V | 70 mV/V | yes |
 | bias settled after the supply ramp | 100 ns and 100 us ramps | 0.17 us | 0.5 us | yes |
 | out edges before the first light | every corner | 0 | 0 | yes |
 
@@ -88,13 +88,13 @@ ss_hot is the worst corner for PWD at 500 uA.
 
 ![AGC acquisition of the first 500 uA pulse at tt](curves/agc_tt_ipk_500u.png)
 
-The first 500 uA pulse drives tia_out - dum_out 0.54 V deep at maximum gain at tt. The gate is within 20 mV of its final value 0.56 us after the first light at tt, and 0.32 to 0.76 us over the corners (channel bench, CI run of 1636df5).
+The first 500 uA pulse drives tia_out - dum_out 0.54 V deep at maximum gain at tt. The gate is within 20 mV of its final value 0.47 us after the first light at tt, and 0.35 to 1.15 us over the corners (channel bench, CI run of 7e0106c); above the wide-device trip it moves at half the rate.
 
 ![Input noise density at tt](curves/noise_tt.png)
 
 ![Threshold error over the threshold bench's 20 transistor samples and the yield bench's 100 DC samples, from the CI run of 50de71e](curves/threshold.png)
 
-This histogram is from the CI run of 50de71e: in the run of 9468b85 the threshold bench printed no error for 19 of its 20 samples, so the curve could not be drawn again. The threshold bench runs the real calibration in a transient, and the yield bench runs the model's searches on the channel at DC. Both are at ss_cold on the same kind of netlist.
+This histogram is from the CI run of 50de71e: in the run of 9468b85 the threshold bench printed no error for 19 of its 20 samples, and in that of 7e0106c for one of them, so the curve could not be drawn again. The threshold bench runs the real calibration in a transient, and the yield bench runs the model's searches on the channel at DC. Both are at ss_cold on the same kind of netlist.
 
 ## Calibration logic
 
@@ -127,10 +127,9 @@ The error model (taurx/model.py) gives the pulse-width distortion at 10 uA from 
 
 Every unmet row is listed with its figure and reason in signoff/pending, and the reasons and attempts are in the design notes. In short:
 
-- The regulated swing at 500 uA stands 5.1 to 14.7% above its own Vsw, so the AGC never counts as settled within 5%.
-- At 100 uA, inside runs of eight '1's, the AGC loop swings on a cycle near 95 ns behind about 25 ns of lag in its path: the loops bench, lit with runs of eight '1's and eight '0's from maximum gain, loses 16 bits at tt (loops, clean-clone CI run of d992e60), the AGC control overshoot is 218.5% at ff_cold and the TIA overshoot misses 15% at tt, ss_cold and ff_cold (note "AGC loop on long runs").
-- The dummy photodiode carries 4.05 pF against the photodiode's 2 pF, so 1 MHz supply ripple reaches tia_out - dum_out at 123 to 281 mV/V against the project's 70; sizing it to 2 pF moved the calibrated threshold and was left out (note "Dummy photodiode capacitance").
-- The calibrated threshold misses 1 mV on 2 of the 20 samples at ss_cold, and the 100-sample DC yield is 77 against 98, its mean +0.49 mV mostly the regulated swing above Vsw after the AGC search.
+- At 500 uA the mean depth stands 4.6 to 14.0% above its own Vsw, and pulses outside 5% go on to the end of the record, so the AGC never counts as settled within 5%.
+- The TIA overshoot misses 15% at one point, ss_cold and 100 uA (17.8%): tia_out rings 11 mV below its lit level 2.1 ns after the leading edge while the gate stays within 3 mV, the TIA's own step at that gate (note "AGC loop on long runs").
+- The calibrated threshold misses 1 mV on 5 of the 20 samples at ss_cold, and the 100-sample DC yield is 76 against 98, its mean +0.39 mV mostly the regulated swing above Vsw after the AGC search.
 - The limiter bandwidth on the extracted netlist is 164 MHz at ss_hot against 250.
 
 Not run or not built:

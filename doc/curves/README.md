@@ -2,7 +2,7 @@
 
 The curves in this folder are drawn by taurx/curves.py from the run folders that signoff leaves behind. `make curves` draws all of them from the folder of a full `signoff run signoff/taurx.toml`, which is build/signoff/taurx. Each run folder is build/signoff/taurx/spec/BENCH/POINT, where POINT is the corner followed by the swept conditions (tt_ipk_10u, ss_hot_ipk_500u). `signoff sim` puts its runs in build/signoff/taurx.sim.BENCH/spec in the same way. Every picture names its corner in the title and its run folder in the footer.
 
-The PNGs committed now are drawn from the folders of the clean-clone CI run of 50de71e, reached through a link at build/signoff/ci, which is the folder their footers name. The eyes are at tt and ss_hot, the AGC acquisition and the noise density at tt, and the threshold histogram at ss_cold.
+The eyes, the AGC acquisition and the noise density committed now are drawn from the folders of the clean-clone CI run of 7e0106c, and the threshold histogram from those of the clean-clone CI run of 50de71e (the run of 7e0106c printed no threshold error for one of its 20 samples, so the histogram cannot be drawn from it); each was reached through a link at build/signoff/ci, which is the folder their footers name. The eyes are at tt and ss_hot, the AGC acquisition and the noise density at tt, and the threshold histogram at ss_cold.
 
 | curve | file | drawn from |
 |---|---|---|

@@ -116,3 +116,6 @@ The tia_dc run at ff_cold started 70 minutes into the spec group and ended last,
 The clean-clone CI of 043daf5, with the AGC integrator on 6 pF, took 3820 s of wall time (478 CPU minutes in all, `time` on `.ci/run`) and failed two rows, so that attempt was left out (note "AGC loop on long runs"). Its taurx spec group took 3605 s. The whole-channel transients took fewer CPU minutes than on 3 pF; why was not looked into, and the per-bench times of that run were not read.
 
 The clean-clone CI of d992e60 (the circuits of 1636df5 with the dummy bench and the loops count added; `.ci/run`, empty HOME, 8 cores) took 4870 s of wall time and 558 CPU minutes, with exit 0; its taurx spec group took 4271 s. That is still over the 60-minute limit.
+
+## The rate schedule
+The clean-clone CI of 7e0106c (the dummy photodiode at 2 pF and the AGC's rate schedule; `.ci/run`, empty HOME, 8 cores) took 5848 s of wall time and 661 CPU minutes (`time` on `.ci/run`), with exit 0; its taurx spec group took 5190 s, 16 minutes more than in the CI of d992e60. Summed from the run folders' file times (the start of each run's command to the last write of its log, so wall time on the shared cores, the model and yield commands not counted), the ngspice runs took 487 minutes against 400 in the CI of d992e60: channel 110 against 57, threshold 126 against 84, acquire 83 against 91, ripple 49 against 47 and loops 36 against 44. Whether the schedule's switching makes the channel and threshold transients take more steps was not looked into.

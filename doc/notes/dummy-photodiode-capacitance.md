@@ -20,4 +20,25 @@ Two units of 22.21 um square give 2.00 pF to vdd at tt, and one of 11.03 um squa
 - loops at ss_cold and 100 uA: tia_overshoot_pct 38.1 against 31.4, and agc_overshoot_pct 20.6 against 18.0 on the tree before (the same bench and corner on 74bdf98).
 - threshold, the 20 samples at ss_cold with the seeds of CI, 17 of them run: error_mv -0.40 to +1.81 mV, mean +0.54, 3 outside 1 mV, against -1.14 to +0.89 mV, mean -0.06, 2 outside, on 74bdf98, whose samples that were compared (8 and 10) gave the figures of the CI run of 1636df5.
 
-The threshold error is a listed miss, and its worst figure grew from 1.14 to 1.81 mV, so the attempt is left out and the four units stay. Why the dummy's input capacitance moves the calibrated threshold by about half a millivolt on average was not found; dum_out is the reference of both TIAs' shunt drive and the replica detector's input, so the dummy's response to the shared gate and supply reaches the regulated swing. That is the next step before the dummy can be sized to the photodiode.
+The threshold error is a listed miss, and its worst figure grew from 1.14 to 1.81 mV, so under the issue's rule the attempt was left out and the four units stayed.
+
+## Why the threshold moved
+It was not the capacitance. ngspice draws each instance's mismatch in instance order, so with two capacitor instances fewer in the dummy, every device instantiated after it in the channel (the AGC, the limiter, the trim DAC, both StrongARMs and the converter) drew other values under the same seed. The two runs compared different Monte Carlo samples: the untrimmed decision level of the same seed moved by up to 9.6 mV (sample 1: +4.56 mV with four units, -3.86 mV with two), and the AGC and chain codes changed with it.
+
+Copies of the threshold runs of the clean-clone CI run of d992e60 (ss_cold, CI seeds, the drawn core extracted), rerun with `ngspice -b run.sp` and signoff's start-up file, show it:
+
+| sample | four 1.00 pF units (as built) | two 1.00 pF units | two 1.00 pF units and two units shorted on the input | four 0.50 pF units |
+|---|---|---|---|---|
+| 1 | -0.244 mV, codes 35/75 | +0.702 mV, codes 83/53 | -0.241 mV, codes 35/75 | not run |
+| 2 | -1.084 mV, codes 65/51 | +0.492 mV, codes 63/66 | -1.088 mV, codes 65/51 | -1.092 mV, codes 65/51 |
+| 4 | -0.987 mV, codes 72/77 | not run | not run | -0.989 mV, codes 72/77 |
+| 6 | +0.885 mV, codes 69/61 | +0.485 mV, codes 82/61 | +0.886 mV, codes 69/61 | +0.889 mV, codes 69/61 |
+| 12 | -1.143 mV, codes 78/51 | +0.514 mV, codes 61/70 | -1.156 mV, codes 78/51 | -1.137 mV, codes 78/51 |
+| 20 | +0.877 mV, codes 46/67 | -0.977 mV, codes 59/64 | +0.877 mV, codes 46/67 | +0.881 mV, codes 46/67 |
+
+The shorted units carry no charge but keep the draw count. With the same draws the dummy's capacitance moves error_mv by 0.013 mV at most and leaves the codes as they were.
+
+## Fix
+Four units of 15.66 um square, 0.50 pF each at tt, 2.00 pF to vdd, and a pad unit of 11.03 um square, 0.25 pF to vss (spice/dummy_pd.spice). Four units keep the cell's instance count, so the samples of the rest of the channel stay those of the earlier cell. signoff sim of the dummy bench (schematic): 2.00 pF at tt, 1.76 pF with cap low and 2.26 pF with cap high; the supply transfer is 0.07 mV/V at tt and 18.8 to 28.0 mV/V at the other corners, where the kit's cap corner moves the MIM by about 11% while the photodiode model stays at 2 pF. Both rows are met.
+
+The clean-clone CI run of 7e0106c has this cell together with the AGC's rate schedule (note "AGC loop on long runs"): dummy_capacitance 2.00 pF at tt, dummy_supply_transfer 0.07 to 27.97 mV/V, ripple 0.04 to 0.18 ns at 10 uA (0.31 to 0.88 ns with the four 1.00 pF units in the CI run of 1636df5) and noise 0.046 to 0.051 uA rms (0.055 to 0.061). The schedule adds devices to the AGC and so draws other samples for the devices after it; its threshold figures, and a comparison on the same draws, are in that note.
