@@ -250,7 +250,8 @@ agc-loop only (note "Windowed AGC loop, first cut").
      - loops, channel and acquire benches, the loop model (taurx/agc_model.py and its tests).
        The channel has a sampled loop instead: holds read only inside the window while the true
        detector is in contact, constant release, an integrator of about 1.2e8 /s per volt that
-       runs only while sampling. Open: the loop still cycles at ff_cold and 100 uA (agc_stability 218.5%); 0.4 to 18.0% at the other 11 points (loops, CI run of 1636df5)
+       runs only while sampling, at half its rate in the wide-device range (D8). agc_stability
+       0.007 to 2.5% at the 12 points (loops, CI run of 7e0106c)
    * - D1
      - A minimum detector reset at a '1' does not see a gain cut inside a long run, so the gate
        runs far past its point and the next pulses are lost
@@ -298,9 +299,10 @@ agc-loop only (note "Windowed AGC loop, first cut").
        500 uA
      - blocks function, PWD
      - Sampled loop (D0, D1); shunt drive from dum_out
-     - channel and acquire rows from maximum gain: met at four corners (CI run of 1636df5);
-       0 errors at the 36 points of the nine other crossings (signoff sim, note "AGC acquisition
-       from maximum gain")
+     - channel and acquire rows from maximum gain: met at four corners (CI run of 7e0106c);
+       0 errors at the 36 points of the nine other crossings before the rate schedule, and at
+       loops 100 uA and acquire 10 uA there with it (signoff sim, notes "AGC acquisition from
+       maximum gain" and "AGC loop on long runs")
    * - D7
      - Dummy MIM 4.05 pF, photodiode 2 pF: supply ripple reached tia_out - dum_out at 123 to
        281 mV/V

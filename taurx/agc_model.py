@@ -255,8 +255,8 @@ def simulate(law, loop, time_ns, light_ua, gate_v=None, held_mv=0.0, dark=None):
 
         # INTEGRATOR
         # The output current follows the error through the mirror's lag at all times, and reaches
-        # the gate from run_delay after the sample starts until it ends; above wide_gate_v only
-        # half a of the output reaches it.
+        # the gate from run_delay after the sample starts until it ends; above wide_gate_v only its
+        # wide_share does (in the channel half a of each output, 0.5).
         sample_for = sample_for + 1 if sample else 0
         error = (output - loop.vsw_mv) * 1e-3 - (g - reference) / loop.dc_gain
         rate += (min(max(loop.k_per_s * error * dt * 1e-9, -up), down) - rate) * mirror

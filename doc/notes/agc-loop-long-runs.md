@@ -64,3 +64,20 @@ The clean-clone CI run of 7e0106c (`.ci/run`, exit 0, 5848 s, SIGNOFF OPEN) held
 
 The threshold error of that run is -1.56 to +1.29 mV over 19 samples (5 outside 1 mV), against -1.14 to +0.89 mV (2 outside) in the CI run of 1636df5. The schedule adds seventeen devices to the AGC, and ngspice draws each instance's mismatch in instance order, so every device after them drew other values under the same seeds. Copies of the 20 threshold runs on the tree before the schedule, with seventeen idle devices of the same kinds at the end of the AGC in place of the schedule's (so with the same draws for every later device), gave the same AGC and chain codes as the CI run in every sample and -1.54 to +1.15 mV (3 outside, mean +0.17). Against those, the schedule with its new integrator halves moves each sample by -0.25 to +0.80 mV, mean +0.10 mV: the halves draw new mismatch, and the integrator's offset is outside the AGC search. The yield bench's 100 DC samples of the same run give 76 within 1 mV, mean +0.39 and sigma 0.69 mV, against 77, +0.49 and 0.67 mV before.
 
+## Crossings
+The loops bench at 100 uA and the acquire bench at 10 uA were run at the nine other crossings of 1.62 and 1.98 V and of -40 and 125 C with tt, ss and ff devices on the tree of 8dcbe76 (`signoff sim signoff/taurx.toml loops --corner C --at vdd=V --at temp=T --at ipk=100u -j 1`, and the same for acquire at 10u, eighteen at once; schematic, drawn core extracted; none of these is a CI row):
+
+| crossing | loops 100 uA: errors, tia %, agc % | acquire 10 uA: errors, PWD (ns) |
+|---|---|---|
+| tt, 1.62 V, -40 C | 0, 12.1, 1.1 | 0, +0.11 to +0.15 |
+| tt, 1.62 V, 125 C | 0, 7.9, 0.3 | 0, +0.16 to +0.26 |
+| tt, 1.98 V, -40 C | 0, 14.1, 0.3 | 0, +0.08 to +0.12 |
+| tt, 1.98 V, 125 C | 0, 8.4, 1.3 | 0, +0.16 to +0.34 |
+| ss, 1.98 V, -40 C | 0, 19.3, 0.6 | 0, +0.09 to +0.14 |
+| ss, 1.98 V, 125 C | 0, 7.6, 2.0 | 0, +0.15 to +0.28 |
+| ff, 1.62 V, -40 C | 0, 8.7, 0.5 | 0, +0.09 to +0.12 |
+| ff, 1.62 V, 125 C | 0, 8.9, 0.5 | 0, -0.002 to +0.27 |
+| ff, 1.98 V, 125 C | 0, 8.5, 1.3 | 0, -0.25 to +0.29 |
+
+No bit is lost at any crossing. The TIA overshoot at slow devices and -40 C is 19.3% at 1.98 V, as 17.8% at 1.62 V (ss_cold), the TIA's own edge at a gate near 1.28 V; it is listed under crossing_tia_cold in signoff/pending. The acquire bench at 500, 50 and 150 uA was not run at the crossings with the schedule.
+
