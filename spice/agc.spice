@@ -366,8 +366,8 @@ xs2d vdd runnb o2b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 
 * RATE SCHEDULE
 * The swing's slope on the gate is 0.1 to 0.4 mV per mV at 10 uA but 0.8 to 1.6 at 100 uA, so a
-* rate that settles 10 uA soon enough made the loop swing inside long runs at 100 uA behind the
-* 25 ns lag of the preamp and the output mirror. The slope steepens where the TIA's wide device and
+* rate that settles 10 uA soon enough would make the loop swing inside long runs at 100 uA behind
+* the 25 ns lag of the preamp and the output mirror. The slope steepens where the TIA's wide device and
 * its load shunt start, and the shunt's drive xq (in the TIA) starts with them. xwq copies xq at a
 * quarter of its width on four times its source resistor, referred to the dummy's output as xq is,
 * and trips its 0.5 uA pull-up at a gate of 1.06 V at tt, 1.18 V at ss_cold, 0.98 V at ss_hot and
