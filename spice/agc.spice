@@ -371,7 +371,7 @@ xs2d vdd runnb o2b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 * its load shunt start, and the shunt's drive xq (in the TIA) starts with them. xwq copies xq at a
 * quarter of its width on four times its source resistor, referred to the dummy's output as xq is,
 * and trips its 0.5 uA pull-up at a gate of 1.06 V at tt, 1.18 V at ss_cold, 0.98 V at ss_hot and
-* 1.11 V at ff_cold (the copy alone at DC, the dummy's output at its dark level): 45 mV or more
+* 1.11 V at ff_cold (a DC sweep of the copy alone, the dummy's output at its dark level): 45 mV or more
 * above the 10 uA gate and 39 mV or more below the 100 uA gate at each corner. wide then takes
 * half b off the gate.
 xwq wq vg wqs wqs sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xq, a quarter

@@ -90,18 +90,11 @@ class GainLaw:
         return self.settled_gate(levels[-1], vsw_mv) - self.maximum_gain_gate(levels[0])
 
 
-def exponential_law(rt_max_kohm, gate_on_v, slope_v, levels_ua=(10.0, 100.0, 500.0), gate_v=None, range_mv=None):
-    """Transimpedance Rt_max up to gate_on, then falling by e every slope_v of gate; swing cut at range_mv."""
+def exponential_law(rt_max_kohm, gate_on_v, slope_v, levels_ua=(10.0, 100.0, 500.0), gate_v=None, range_mv=None,
+                    knee_v=math.inf, steep_slope_v=math.inf):
+    """Transimpedance Rt_max up to gate_on, then falling by e every slope_v of gate, and by e every
+    steep_slope_v above knee_v, where the TIA's wide device and load shunt start; swing cut at range_mv."""
     gates = np.linspace(0.0, 1.8, 181) if gate_v is None else np.asarray(gate_v, float)
-    rt = rt_max_kohm * np.exp(-np.maximum(gates - gate_on_v, 0.0) / slope_v)
-    top = math.inf if range_mv is None else range_mv
-    return GainLaw(tuple(levels_ua), tuple(gates), tuple(tuple(np.minimum(level * rt, top)) for level in levels_ua))
-
-
-def kneed_law(rt_max_kohm, gate_on_v, slope_v, knee_v, steep_slope_v, levels_ua=(10.0, 100.0, 500.0), range_mv=None):
-    """As exponential_law, but falling by e every steep_slope_v of gate above knee_v: the TIA's wide
-    device and load shunt start there, so the swing's slope on the gate is steeper above it."""
-    gates = np.linspace(0.0, 1.8, 181)
     above_on = np.maximum(np.minimum(gates, knee_v) - gate_on_v, 0.0)
     rt = rt_max_kohm * np.exp(-above_on / slope_v - np.maximum(gates - knee_v, 0.0) / steep_slope_v)
     top = math.inf if range_mv is None else range_mv

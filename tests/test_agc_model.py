@@ -200,7 +200,7 @@ def test_rate_schedule_calms_long_runs_and_keeps_the_low_level_settling():
     # (100 and 500 uA). Taking half the integrator's output off the gate above the knee keeps the
     # depth inside runs of eight at 100 uA as narrow as a rate halved everywhere does, while PRBS-7 at
     # 10 uA settles as fast as with the full rate; the rate halved everywhere settles 10 uA later.
-    law = loop_model.kneed_law(16.0, 0.6, 0.4, 0.95, 0.08, range_mv=550.0)
+    law = loop_model.exponential_law(16.0, 0.6, 0.4, range_mv=550.0, knee_v=0.95, steep_slope_v=0.08)
     assert law.slope(10.0, 75.0) < 0.25 and law.slope(100.0, 75.0) > 0.9
     assert law.settled_gate(10.0, 75.0) < 0.95 < law.settled_gate(100.0, 75.0)
     built = loop_model.Loop(gate_rest_v=0.6, k_per_s=1.2e8, preamp_ns=9, integrator_ns=14, run_delay_ns=2.5,

@@ -40,13 +40,13 @@ The clean-clone CI of 043daf5 (`.ci/run`, the integrator on 6 pF, the dummy phot
 The lower rate makes acquisition slower: with the dummy at 2 pF, at ss_cold and 10 uA the gate came within 20 mV of its end about 1.2 us after the first light (0.65 us at tt), and at 500 uA 0.48 to 1.20 us after it, against 0.32 to 0.76 us on 3 pF. The counted periods of the ripple and channel benches then start while the gain still moves, which the quiet period of the ripple bench and the model's settled TIA do not contain. On that copy the channel's PWD at 500 uA reached +1.35 ns at ss_hot against +0.60 ns. Attempt 3 is therefore left out and the integrator is back on 3 pF; the rows stay in signoff/pending.
 
 ## Attempt 4: the rate scheduled on the gain law, kept
-The slope of the swing on the gate is not one figure: the loops bench's gate steps for the 20% amplitude step give 0.1 to 0.4 mV of swing per mV of gate at 10 uA and 0.8 to 1.6 at 100 uA (clean-clone CI run of d992e60). 10 uA needs the 3 pF loop's rate to settle in time for the ripple and model benches, and 100 uA needs about half of it for the 25 ns lag. The slope steepens where the TIA's wide AGC device and its load shunt start, and the shunt's drive xq starts with them: in a DC run of the dummy TIA alone, xq carries 0.003 to 1.4 uA at the 10 uA gate of each corner and 4.0 to 5.6 uA at the 100 uA gate.
+The slope of the swing on the gate is not one figure: the loops bench's gate steps for the 20% amplitude step give 0.1 to 0.4 mV of swing per mV of gate at 10 uA and 0.8 to 1.6 at 100 uA (clean-clone CI run of d992e60). 10 uA needs the 3 pF loop's rate to settle in time for the ripple and model benches, and 100 uA needs about half of it for the 25 ns lag. The slope steepens where the TIA's wide AGC device and its load shunt start, and the shunt's drive xq starts with them: in a scratch DC sweep of the gate on the dummy TIA with its bias block alone (the cells of e1c95e4, not committed), xq carries 0.003 to 1.4 uA at the 10 uA gate of each corner and 4.0 to 5.6 uA at the 100 uA gate.
 
-So each integrator output is now two equal halves (spice/agc.spice, INTEGRATOR and RATE SCHEDULE). Half a reaches the gate while run is high, as the whole output did; half b only while the gate is below the wide-device range. A quarter copy of xq on four times its source resistor, referred to dum_out as xq is, trips a 0.5 uA pull-up at a gate of 1.06 V at tt, 1.18 V at ss_cold, 0.98 V at ss_hot and 1.11 V at ff_cold (the copy alone at DC), 45 mV or more above the 10 uA gate and 39 mV or more below the 100 uA gate. Below the trip the loop is the 3 pF loop; above it the rate and slew are halved, as the 6 pF attempt had them everywhere. The output devices keep their size and overdrive per unit of current, so the integrator's mismatch at 10 uA, inside the threshold's budget, is as before.
+So each integrator output is now two equal halves (spice/agc.spice, INTEGRATOR and RATE SCHEDULE). Half a reaches the gate while run is high, as the whole output did; half b only while the gate is below the wide-device range. A quarter copy of xq on four times its source resistor, referred to dum_out as xq is, trips a 0.5 uA pull-up at a gate of 1.06 V at tt, 1.18 V at ss_cold, 0.98 V at ss_hot and 1.11 V at ff_cold (a scratch DC sweep of the copy alone, not committed, its pull-up's gate from a PMOS diode at 20 uA and dum_out held at the dark level each corner's loops run gave), 45 mV or more above the 10 uA gate and 39 mV or more below the 100 uA gate. Below the trip the loop is the 3 pF loop; above it the rate and slew are halved, as the 6 pF attempt had them everywhere. The output devices keep their size and overdrive per unit of current, so the integrator's mismatch at 10 uA, inside the threshold's budget, is as before.
 
-The loop model took the schedule first (Loop.wide_gate_v and wide_share, and kneed_law, a gain law whose slope steepens above a knee). On a law of slope 0.19 below the knee and 0.94 above it, test_rate_schedule_calms_long_runs_and_keeps_the_low_level_settling shows the depth inside runs of eight at 100 uA as narrow as with a rate halved everywhere, and the gate at 10 uA over PRBS-7 settling as with the full rate, where the halved rate settles it more than 100 ns later.
+The loop model took the schedule first (Loop.wide_gate_v and wide_share, and exponential_law's knee_v and steep_slope_v, a gain law whose slope steepens above a knee). On a law of slope 0.19 below the knee and 0.94 above it, test_rate_schedule_calms_long_runs_and_keeps_the_low_level_settling shows the depth inside runs of eight at 100 uA as narrow as with a rate halved everywhere, and the gate at 10 uA over PRBS-7 settling as with the full rate, where the halved rate settles it more than 100 ns later.
 
-`signoff sim signoff/taurx.toml loops` (schematic, drawn core extracted, the dummy photodiode at 2 pF):
+`signoff sim signoff/taurx.toml loops` on the working tree that became 7e0106c (schematic, drawn core extracted, the dummy photodiode at 2 pF):
 
 | corner | 100 uA: errors, tia %, agc % | 10 uA: errors, tia %, agc % | 500 uA: errors, tia %, agc % |
 |---|---|---|---|
@@ -55,9 +55,9 @@ The loop model took the schedule first (Loop.wide_gate_v and wide_share, and kne
 | ss_hot | 0, 5.2, 1.4 | 0, 6.2, 3.0 | 0, 0.9, 0.007 |
 | ff_cold | 0, 10.1, 0.7 | 0, 1.7, 0.4 | 0, 2.7, 0.6 |
 
-The points at tt and ss_hot, and the 500 uA points at ss_cold and ff_cold, ran with a first pull-up of 0.9 uA, whose trip sat 20 to 32 mV higher; the ss_cold and ff_cold points at 10 and 100 uA ran with the 0.5 uA pull-up kept, which takes the ff_cold trip to 1.108 V, 39 mV under its 100 uA gate (1.147 V), where the first one's 1.128 V left 19 mV. Ripple at 10 uA (signoff sim, the same tree): 0.04 ns at tt, 0.15 ns at ss_cold and 0.18 ns at ss_hot.
+The points at tt and ss_hot, and the 500 uA points at ss_cold and ff_cold, ran with a first pull-up of 0.9 uA, whose trip sat 20 to 32 mV higher; the ss_cold and ff_cold points at 10 and 100 uA ran with the 0.5 uA pull-up kept, which takes the ff_cold trip to 1.108 V, 39 mV under its 100 uA gate (1.147 V), where the first one's 1.128 V left 19 mV. Ripple at 10 uA (signoff sim on that working tree, with the first pull-up): 0.04 ns at tt, 0.15 ns at ss_cold and 0.18 ns at ss_hot.
 
-At ss_cold and 100 uA a copy of the run with the schedule's nets saved shows wide high from 0.5 us after the first light, the gate within 1.279 to 1.282 V over the measured run, and tia_out falling 11 mV below its lit level 2.1 ns after the leading edge and settling by 4 ns: the TIA's own step at that gate, not the loop. tia_stability therefore still misses there (17.8% against 15) and stays in signoff/pending; runs_of_eight_function, tia_stability_100u_typical and agc_stability are met at every point.
+At ss_cold and 100 uA a copy of that run (first pull-up) with the schedule's nets saved shows wide high from 0.5 us after the first light, the gate within 1.279 to 1.282 V over the measured run, and tia_out falling 11 mV below its lit level 2.1 ns after the leading edge and settling by 4 ns: the TIA's own step at that gate, not the loop. tia_stability therefore still misses there (17.8% against 15) and stays in signoff/pending; runs_of_eight_function, tia_stability_100u_typical and agc_stability are met at every point.
 
 ## In CI
 The clean-clone CI run of 7e0106c (`.ci/run`, exit 0, 5848 s, SIGNOFF OPEN) held every loops point as above: 0 errors at 10, 100 and 500 uA at the four corners, agc_overshoot_pct 0.007 to 2.5%, tia_overshoot_pct 0.9 to 13.4% and 17.8% at ss_cold 100 uA. Ripple is 0.04 to 0.18 ns and model_agreement -0.20 to +0.02 ns (the rows that failed with 6 pF). The gate comes within 20 mV of its end 0.25 to 0.68 us after the first light at 10 uA and 0.35 to 1.15 us at 500 uA (0.32 to 0.76 us before; 1.15 us at ss_hot), and PWD at 500 uA reaches +0.82 ns at ss_hot (+0.60 before), within 1.5 ns. After cal_done the gate falls from the rail to within 20 mV of its dark rest in 0.17 to 0.42 us (0.07 to 0.24 us before), since it crosses the wide-device range at half the rate.

@@ -71,4 +71,4 @@ The transistors follow the model's structure (spice/agc.spice, note "AGC acquisi
 ## Long runs
 `runs_case` lights the loop from the dark with runs of eight '1's and eight '0's, as the loops bench does, and returns the bit errors counted from 1 us after the first light and the depth at the centre of every counted '1'. On a law of S = 0.75 at Vsw (16 kOhm up to 0.95 V, a factor e every 0.1 V of gate, the loops bench's slope at tt and 100 uA), with preamp_ns = 9, integrator_ns = 14, run_delay_ns = 2.5, 1.2e8 /s per volt and 4 V/us, the centre depths of the counted '1's spread from 53 to 111 mV: the loop swings inside each run, as the transistors do (note "AGC loop on long runs"). With the rate and the slew times 3.3/4.5 they spread from 64 to 86 mV, and without the two lags (integrator_ns = 0, preamp_ns = 3) from 69 to 76 mV (test_integrator_lag_swings_the_depth_inside_long_runs). These figures are from the model alone. It showed the lag as the cause, and a smaller rate as a cure that keeps the integrator's offset and mismatch. On the transistors 6 pF held the long runs but slowed acquisition enough to fail two other rows (note "AGC loop on long runs"); on this law the model did not rank 4.5 and 6 pF as the transistors do, and in scratch runs of the model (not committed) its PRBS-7 records did not show that slowing as a failure.
 
-The rate schedule was sized here first. kneed_law gives a law whose transimpedance falls by e every 0.4 V of gate from 0.6 V and every 0.08 V above a knee at 0.95 V, so the slope of the swing on the gate is 0.19 at the 10 uA gate (0.90 V) and 0.94 at the 100 and 500 uA gates (1.13 and 1.25 V), as the transistors' 0.1 to 0.4 and 0.8 to 1.6. With the loop of the paragraph above, wide_gate_v = 0.95 and wide_share = 0.5 narrow the centre depths inside runs of eight at 100 uA as a rate halved everywhere does, and the gate at 10 uA over PRBS-7 settles within 20 mV as soon as with the full rate, where the halved rate takes more than 100 ns longer (test_rate_schedule_calms_long_runs_and_keeps_the_low_level_settling; scratch runs of the same cases gave 63 to 84 mV of depth with the schedule against 54 to 96 mV without, and the gate at 10 uA within 20 mV 0.41 us after the first light with the schedule, as without it, against 0.62 us with the rate and slew times 3.3/6.3). These are the model's figures alone.
+The rate schedule was sized here first. exponential_law with knee_v and steep_slope_v gives a law whose transimpedance falls by e every 0.4 V of gate from 0.6 V and every 0.08 V above a knee at 0.95 V, so the slope of the swing on the gate is 0.19 at the 10 uA gate (0.90 V) and 0.94 at the 100 and 500 uA gates (1.13 and 1.25 V), as the transistors' 0.1 to 0.4 and 0.8 to 1.6. With the loop of the paragraph above, wide_gate_v = 0.95 and wide_share = 0.5 narrow the centre depths inside runs of eight at 100 uA as a rate halved everywhere does, and the gate at 10 uA over PRBS-7 settles within 20 mV as soon as with the full rate, where the halved rate takes more than 100 ns longer (test_rate_schedule_calms_long_runs_and_keeps_the_low_level_settling; scratch runs of the same cases gave 63 to 84 mV of depth with the schedule against 54 to 96 mV without, and the gate at 10 uA within 20 mV 0.41 us after the first light with the schedule, as without it, against 0.62 us with the rate and slew times 3.3/6.3). These are the model's figures alone.

@@ -39,6 +39,6 @@ Copies of the threshold runs of the clean-clone CI run of d992e60 (ss_cold, CI s
 The shorted units carry no charge but keep the draw count. With the same draws the dummy's capacitance moves error_mv by 0.013 mV at most and leaves the codes as they were.
 
 ## Fix
-Four units of 15.66 um square, 0.50 pF each at tt, 2.00 pF to vdd, and a pad unit of 11.03 um square, 0.25 pF to vss (spice/dummy_pd.spice). Four units keep the cell's instance count, so the samples of the rest of the channel stay those of the earlier cell. signoff sim of the dummy bench (schematic): 2.00 pF at tt, 1.76 pF with cap low and 2.26 pF with cap high; the supply transfer is 0.07 mV/V at tt and 18.8 to 28.0 mV/V at the other corners, where the kit's cap corner moves the MIM by about 11% while the photodiode model stays at 2 pF. Both rows are met.
+Four units of 15.66 um square, 0.50 pF each at tt, 2.00 pF to vdd, and a pad unit of 11.03 um square, 0.25 pF to vss (spice/dummy_pd.spice). Four units keep the cell's instance count, so the samples of the rest of the channel stay those of the earlier cell. signoff sim of the dummy bench on the working tree that became 7e0106c (schematic): 2.00 pF at tt, 1.76 pF with cap low and 2.26 pF with cap high; the supply transfer is 0.07 mV/V at tt and 18.8 to 28.0 mV/V at the other corners, where the kit's cap corner moves the MIM by about 11% while the photodiode model stays at 2 pF. Both rows are met.
 
 The clean-clone CI run of 7e0106c has this cell together with the AGC's rate schedule (note "AGC loop on long runs"): dummy_capacitance 2.00 pF at tt, dummy_supply_transfer 0.07 to 27.97 mV/V, ripple 0.04 to 0.18 ns at 10 uA (0.31 to 0.88 ns with the four 1.00 pF units in the CI run of 1636df5) and noise 0.046 to 0.051 uA rms (0.055 to 0.061). The schedule adds devices to the AGC and so draws other samples for the devices after it; its threshold figures, and a comparison on the same draws, are in that note.
